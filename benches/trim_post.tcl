@@ -1,0 +1,21 @@
+# Residual after trim, and untrimmed error, from the trim bench's log
+
+source [file join [file dirname [info script]] .. tcl trim.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set found [figures::read [file join $folder run.log]]
+set points [trim::points [figures::records $found {temp_c sum_ns ptat_ns}] 12]
+if {[llength $points] != 9} {
+    error "expected nine temperatures, found [llength $points]"
+}
+
+# per-die fit at 25 and 105 C
+set line [trim::line $points 25 105]
+puts "slope_codes_per_c = [lindex $line 0]"
+puts "code_25 = [trim::at $points 25]"
+puts "residual_c = [trim::residual $points 25 105]"
+
+# against the typical die's line, with no trim
+set nominal [figures::read [file join [file dirname [info script]] trim_nominal.txt]]
+set typical [list [figures::single $nominal slope] [figures::single $nominal intercept]]
+puts "untrimmed_c = [trim::worst_error $points $typical]"

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and read only the specification and the plan. They worked concrete cases by
+hand, and every finding below changed the plan. No requirement was eased. The
+last column names the row, bench or test that covers each finding, or says
+which part of the work will add it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply bench at tt, 27 C, 1.62 to 1.98 V. In a four-transistor core the
+       mirror output and the non-diode NMOS both see the supply, and with the
+       kit's DIBL parameters the code moves by about 13 C against 1.5 C.
+     - serious
+     - The core holds I_P within 0.3 % over the supply range by its own
+       structure (self-cascoded long devices). True cascodes stay on the
+       output copies.
+     - supply_shift at every corner, with the I_P shift printed by the supply
+       bench (ip_shift_pct)
+   * - R2
+     - Trim bench at -40 C with the fit at 25 and 105 C. R2/R1 of 10.5 and the
+       replica follower's changing current density leave -1.8 to -2.2 C of
+       curvature, 2.6 to 3.0 C with rings and counting.
+     - moderate
+     - R2/R1 is set in simulation with the follower included, and the budget
+       books 0.5 C of curvature.
+     - residual at every corner, residual_mismatch over 30 samples
+   * - R3
+     - Macro bench at window 6. A band of 10 to 90 % of full scale fails a
+       working macro (tcode is 23 to 40), and a band against 2^W passes a sum
+       ring wired to I_V alone.
+     - serious
+     - done needs the measured f_P/f_S in 0.3 to 0.7, tcode within 2 counts of
+       64 f_P/f_S and pcode within 2 counts of 8 us times the measured process
+       ring frequency, all from the same run.
+     - function_tt and function (macro bench)
+   * - R4
+     - Active bench in the process phase. Minimum-length inverters draw 63 to
+       88 uA whatever their load, which puts the phase near 100 uA.
+     - moderate
+     - Two or three minimum-length devices in series in each pull path (about
+       30 uA), temperature-ring bias off in that phase, header sized for 50 uA.
+     - active_current and process_ring_freq
+   * - R5
+     - A planted sequencer fault that drops the window-gate synchroniser moves
+       start and stop alike, so no passing item fails.
+     - serious
+     - The planted logic fault is a bias-ready time-out counted on the sum ring,
+       which hangs the sequencer on a dead core.
+     - pending: the [[fault]] on logic_bench comes with the logic bench
+   * - R6
+     - Rings stopped when the clk domain saw the window close, before the PTAT
+       gate closed, so the sequencer waited for a gate that could not fall or
+       latched a short count.
+     - serious
+     - The PTAT gate is synchronised back into clk, the rings stop only after
+       both gates have closed, and the time-out is 2^(W+3) + 64 clk periods.
+     - macro bench at window 6 (function_tt, function). The logic bench cases
+       at windows 4 and 12 are pending with the logic bench.
+   * - R7
+     - The sum-ring bias tied to ip_ring inside ducat_analog never reached the
+       model figure, because the model's transistor reference ran the core and
+       rings alone.
+     - moderate
+     - The transistor side of model_agreement runs ducat_analog with the
+       temperature rings on.
+     - pending: the [[fault]] on model_agreement comes with the model
+   * - R8
+     - en falls during the temperature phase and clk stops 100 ns later. The
+       synchroniser never sees the fall and the macro stays powered.
+     - moderate
+     - A low en asserts sleep and clears the conversion state asynchronously.
+       Its release still passes the synchroniser.
+     - macro bench sleep check at the end of a conversion. The logic bench
+       case that stops clk after en falls is pending with the logic bench.
+   * - R9
+     - Counting 4096 sum periods on transistors at nine temperatures takes 18
+       to 46 minutes a run, and shorter windows are too coarse.
+     - serious
+     - The trim and supply benches take each code as 4096 times the ratio of
+       interpolated mean periods over 32 settled periods of each ring, and add
+       the worst-case counting error of 3.6 counts.
+     - residual, residual_mismatch and supply_shift, and the CI time that
+       .ci/run prints

@@ -1,0 +1,64 @@
+# Supply-shift arithmetic
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. tcl trim.tcl]
+
+proc near {value expected {tolerance 1e-6}} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# one record, with the PTAT period set from the code wanted at W = 12
+proc record {vdd temperature code current} {
+    dict create vdd_v $vdd temp_c $temperature sum_ns 250.0 \
+        ptat_ns [expr {4096 * 250.0 / $code}] ip_ua $current
+}
+
+proc sweep {codes currents} {
+    set records [list [record 1.8 25 1909.5 1.0] [record 1.8 105 2413.5 1.1]]
+    foreach vdd {1.62 1.71 1.8 1.89 1.98} code $codes current $currents {
+        lappend records [record $vdd 27 $code $current]
+    }
+    return $records
+}
+
+test supply-1 {a flat code and current give no shift} -body {
+    lassign [trim::supply [sweep {1922 1922 1922 1922 1922} {1 1 1 1 1}] 12] shift current
+    list [near $shift 0] [near $current 0]
+} -result {1 1}
+
+test supply-2 {6.3 codes of spread at 6.3 codes/C is 1 C} -body {
+    lassign [trim::supply [sweep {1920 1921 1922 1924 1926.3} {1 1 1 1 1}] 12] shift
+    near $shift 1.0
+} -result 1
+
+test supply-3 {the spread does not depend on the order of the sweep} -body {
+    lassign [trim::supply [sweep {1926.3 1924 1922 1921 1920} {1 1 1 1 1}] 12] shift
+    near $shift 1.0
+} -result 1
+
+test supply-4 {current spread in percent of its mean} -body {
+    lassign [trim::supply [sweep {1922 1922 1922 1922 1922} {0.998 0.999 1.0 1.001 1.002}] 12] shift current
+    near $current 0.4
+} -result 1
+
+test supply-5 {current spread when the largest value comes first} -body {
+    lassign [trim::supply [sweep {1922 1922 1922 1922 1922} {1.002 1.001 1.0 0.999 0.998}] 12] shift current
+    near $current 0.4
+} -result 1
+
+test supply-6 {a sweep with a point missing is an error} -body {
+    set records [lrange [sweep {1922 1922 1922 1922 1922} {1 1 1 1 1}] 0 end-1]
+    trim::supply $records 12
+} -returnCodes error -result {the supply sweep has 4 points at 27 C, not five}
+
+test supply-7 {no slope point is an error} -body {
+    set records [lrange [sweep {1922 1922 1922 1922 1922} {1 1 1 1 1}] 1 end]
+    trim::supply $records 12
+} -returnCodes error -result {no point at 25 C}
+
+test supply-8 {a dead core is an error} -body {
+    trim::supply [sweep {1922 1922 1922 1922 1922} {0 0 0 0 0}] 12
+} -returnCodes error -match glob -result {the core current is not positive*}
+
+cleanupTests
