@@ -3,40 +3,47 @@ Ducat macro bench: wake, one conversion at window 6, and back to sleep
 * done is 1 only when ready rose with error low, the measured ring ratio lies
 * in 0.3 to 0.7, tcode is within 2 of 64 f_P/f_S, pcode is within 2 of 8 us
 * times the process-ring frequency, and the macro is asleep at the end.
-* The time-out of the slowest corner ends near 75 us, so the run goes to 90 us.
+* The slow cold corner raises ready about 43 us into the run, which ends at 60 us.
 .param t_en_rise=3u w0=0 w1=1 w2=1 w3=0
 .include macro_rig.sp
 
 .control
 set numdgt=10
-save vsup ready error xmacro.sleep xmacro.sum_clk xmacro.ptat_clk xmacro.proc_clk
+save vsup ready error xmacro.sleep xmacro.tring_en xmacro.pring_en xmacro.sum_clk xmacro.ptat_clk xmacro.proc_clk
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7 tcode8 tcode9 tcode10 tcode11
 + pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6 pcode7 pcode8 pcode9
-tran 2n 90u
-let vhalf = 0.5 * v(vsup)[0]
+tran 2n 60u
+let vhalf = 0.5 * v(vsup)[length(time) - 1]
 let last = length(time) - 1
 
-* ring periods while the rings run
+* Ring periods while the rings run, from shortly after their enables rise,
+* because a ring's output can toggle once or twice while the bias comes up.
+let t_on = 0
+let t_pon = 0
 let t_sum = 0
 let t_ptat = 0
 let t_proc = 0
 let t_ready = 0
-meas tran t_sum TRIG v(xmacro.sum_clk) VAL=$&vhalf RISE=2 TARG v(xmacro.sum_clk) VAL=$&vhalf RISE=26
-meas tran t_ptat TRIG v(xmacro.ptat_clk) VAL=$&vhalf RISE=2 TARG v(xmacro.ptat_clk) VAL=$&vhalf RISE=26
-meas tran t_proc TRIG v(xmacro.proc_clk) VAL=$&vhalf RISE=2 TARG v(xmacro.proc_clk) VAL=$&vhalf RISE=130
+meas tran t_on WHEN v(xmacro.tring_en)=$&vhalf RISE=1
+meas tran t_pon WHEN v(xmacro.pring_en)=$&vhalf RISE=1
+let td = t_on + 0.5u
+let td_proc = t_pon + 0.3u
+meas tran t_sum TRIG v(xmacro.sum_clk) VAL=$&vhalf TD=$&td RISE=1 TARG v(xmacro.sum_clk) VAL=$&vhalf TD=$&td RISE=33
+meas tran t_ptat TRIG v(xmacro.ptat_clk) VAL=$&vhalf TD=$&td RISE=1 TARG v(xmacro.ptat_clk) VAL=$&vhalf TD=$&td RISE=17
+meas tran t_proc TRIG v(xmacro.proc_clk) VAL=$&vhalf TD=$&td_proc RISE=1 TARG v(xmacro.proc_clk) VAL=$&vhalf TD=$&td_proc RISE=97
 meas tran t_ready WHEN v(ready)=$&vhalf RISE=1
 meas tran error_max MAX v(error)
 let f_sum_mhz = 0
 let f_ptat_mhz = 0
 let f_proc_mhz = 0
 let ratio = 0
-if t_sum gt 0 and t_ptat gt 0
-  let f_sum_mhz = 24 / t_sum / 1e6
-  let f_ptat_mhz = 24 / t_ptat / 1e6
-  let ratio = t_sum / t_ptat
+if t_on gt 0 and t_sum gt 0 and t_ptat gt 0
+  let f_sum_mhz = 32 / t_sum / 1e6
+  let f_ptat_mhz = 16 / t_ptat / 1e6
+  let ratio = f_ptat_mhz / f_sum_mhz
 end
-if t_proc gt 0
-  let f_proc_mhz = 128 / t_proc / 1e6
+if t_pon gt 0 and t_proc gt 0
+  let f_proc_mhz = 96 / t_proc / 1e6
 end
 
 * codes at the end of the run

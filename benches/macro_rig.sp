@@ -3,8 +3,9 @@
 .include ../spice/ducat_analog.spice
 .include ../spice/ducat.spice
 
-* supply and its source impedance
-Vsup vsup 0 {vdd}
+* The supply ramps up from zero in 1 us, so the macro starts from zero state
+* with the sequencer holding it asleep, as after power-on.
+Vsup vsup 0 PWL(0 0 1u {vdd})
 Rsup vsup VDD 1
 
 * 8 MHz reference clock, reset and enable, 1 ns edges through 100 ohm

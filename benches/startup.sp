@@ -11,17 +11,12 @@ xdriver enable 0 0 vdd vdd sleep sky130_fd_sc_hd__inv_2
 xheader vdd vdda 0 sleep ducat_header
 xcore vdda 0 ip_ring is_ring ip_cmp iv_cmp ducat_core
 
-* ring bias inputs, an nfet_01v8_lvt diode of the ring's bias size
+* next stages: the two rings, stopped, and the bias-ready comparator
 vip ip_ring ip_load 0
-xring_p ip_load ip_load 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xring_s is_ring is_ring 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xring_p vdda 0 ip_load 0 ptat_out ducat_ring
+xring_s vdda 0 is_ring 0 sum_out ducat_ring
+xready vdda 0 ip_cmp iv_cmp sleep ready ducat_ready
 
-* comparator inputs, the iv diode and the mirror output that pulls the ip node down at half of I_V
-xcmp_v iv_cmp iv_cmp 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xcmp_p ip_cmp iv_cmp 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-
-* Gear integration, because trapezoidal ringing on the 0 V probe moves the
-* settled current by several percent at the slow corner.
 .option method=gear
 .control
 save i(vip)

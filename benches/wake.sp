@@ -6,7 +6,7 @@ Ducat wake bench: enable to bias-ready on the whole macro, from zero state
 .control
 save en xmacro.bias_ready xmacro.sleep vsup
 tran 2n 10u
-let vhalf = 0.5 * v(vsup)[0]
+let vhalf = 0.5 * v(vsup)[length(time) - 1]
 meas tran t_ready TRIG v(en) VAL=$&vhalf RISE=1 TARG v(xmacro.bias_ready) VAL=$&vhalf RISE=1
 meas tran t_awake TRIG v(en) VAL=$&vhalf RISE=1 TARG v(xmacro.sleep) VAL=$&vhalf FALL=1
 let ready_us = t_ready * 1e6

@@ -23,7 +23,8 @@ which part of the work will add it.
      - serious
      - The core holds I_P within 0.3 % over the supply range by its own
        structure (self-cascoded long devices). True cascodes stay on the
-       output copies.
+       output copies. The first cut reaches 2.05 %, and the rings add more,
+       so this finding is still open (see the pending list).
      - supply_shift at every corner, with the I_P shift printed by the supply
        bench (ip_shift_pct)
    * - R2

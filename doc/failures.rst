@@ -66,3 +66,73 @@ Unknown flops at time zero in Icarus
    Flops reset through a net that is low from time zero see no negative edge,
    so they stay unknown until the first clock. The reset test must drive
    rst_n from high to low, or check after a clock edge.
+
+Core I_P moves 2 % over the supply range
+   The core (composite NMOS pair 1:1, R2/R1 = 9.25) holds I_P only to 2.05 %
+   at ip_ring over 1.62 to 1.98 V at 27 C, against the 0.3 % budget. Pinning
+   drains in scratch split the shift into the PMOS mirror output (1.0 %),
+   the NMOS non-diode device (0.7 %) and the copies (0.35 %). The composites
+   help far less than the hand estimate, because the upper device's own DIBL
+   dominates. Attempts on a copy of the core, schematic at tt:
+
+   ========================================  ==========  ==========================
+   Change                                    I_P shift   Result
+   ========================================  ==========  ==========================
+   core as built                             2.05 %      reference
+   MN2 as eight MN1 units, R1 9 units        1.06 %      start-up fixed later
+   PMOS upper 512/1                          0.52 %      start-up 3.5 us at ss -40 C
+   NMOS upper 128/1 per unit                 0.51 %      start-up 5.3 us at ss -40 C
+   4:1 NMOS pair                             0.74 %      8:1 is better
+   injector release from pv                  1.06 %      start-up 7.3 us at ss -40 C
+   8:1 pair, composite cascode bias,         0.55 %      best, R2/R1 = 6.0
+   stacked injector, NMOS unit 6/1 + 96/0.35
+   ========================================  ==========  ==========================
+
+   The best attempt cut the ratio I_P/(I_P+I_V) shift from 0.79 % to 0.16 %
+   (about 0.6 C), but with the present rings the trim bench gave a residual
+   of 2.70 C at tt and 5.84 C at ss_cold against 1.50 C at tt with the core
+   as built, so it was not taken. It needs rings whose ratio error does not
+   move with temperature (next entry). The 8:1 pair would also put R2/R1 at
+   6.0, outside the plan's 9 to 12, which needs a review of its own.
+
+Ring ratio moves with supply and temperature
+   The supply bench at tt gives a code shift of 7.3 C. Of the 2.2 % that the
+   ratio f_P/f_S moves over the supply range, 3.3 % comes from the rings and
+   about 1 % the other way from the core. With ideal bias currents the ring
+   ratio error f(1 uA)/f(2 uA)/0.5 - 1 runs from +2.37 % at 1.62 V to -0.19 %
+   at 1.98 V at tt, 27 C. A three-stage ramp ring was tried on a copy: every
+   starving sink is a unit device equal to the bias diodes, a replica
+   cascode holds each sink's drain at the diode voltage, and each capacitor
+   is reset only after the next stage has fired. Its ratio error moved only
+   0.06 % over the supply range at tt and 0.05 % at ff, but 0.35 % at ss,
+   +1.56 % at ss, 1.62 V, -40 C and 0.40 % over temperature at tt. It was
+   not taken, because the specification asks for five-stage rings and the
+   ramp ring's start-up was not worked out for five stages.
+
+8:1 core would not start
+   In the 8:1 attempt pg lagged VDDA at the header edge, so MS1 raised kick
+   before MS2 had charged ng. A larger kick capacitor, MS1 back on pg with a
+   weaker timer and MS7 pulling vc down while kick is low fixed it. A
+   floating upper nwell in MB2 also held vc up for 0.5 us until its bulk was
+   tied to VDDA.
+
+Start-up injector leaks about 1 % of I_P when hot
+   The single injector MS2 leaks 18 nA at ff, 1.98 V, 125 C, 1.1 % of I_P,
+   just over the 1 % the plan allows. Stacking it with a second device cut
+   the leak to 7.8 nA in the 8:1 attempt. The core as built keeps the single
+   injector.
+
+Wake bench started from an awake operating point
+   The sequencer's outputs are unknown at the operating point, which then had
+   the header on. When sleep rose a few nanoseconds later, the collapsing VDDA
+   pushed core nodes below ground, and the next wake started from that state.
+   At ss, -40 C bias-ready then took 6.0 us. The wake and macro benches now
+   ramp the supply from zero, so the sequencer holds the macro asleep from
+   the start (1.9 us at ss, -40 C).
+
+Ring output toggles before its enable
+   While the bias comes up, a stopped ring's output can toggle once or twice.
+   The macro bench first counted those edges into its ring periods, and its
+   ratio came out 0.58 at ss, -40 C against a true 0.35. It now measures from
+   0.5 us after tring_en rises. The sequencer holds its ring counters cleared
+   until then, so the codes never saw these edges.

@@ -58,7 +58,7 @@ C {lab_pin.sym} 1120 270 0 1 {name=l33 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 300 0 0 {name=l34 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1120 330 0 1 {name=l35 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1120 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {Schmitt feedback, about 150 mV hysteresis} 860 360 0 0 0.2 0.2 {}
+T {Schmitt feedback pair} 860 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 630 0 1 {name=l37 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 80 600 0 0 {name=l38 sig_type=std_logic lab=x}

@@ -18,6 +18,12 @@ ratio. A plain inverter ring counted over 64 periods of the 8 MHz clock gives
 the process code. Everything analog sits behind a PMOS header and is powered
 only during a conversion.
 
+A conversion starts on a rising en. The sequencer releases sleep, waits for
+the bias-ready comparator, lets the bias settle for 1 us, counts the PTAT ring
+over 2^W sum-ring periods (W from the window pins, clamped to 4..12), counts
+the process ring over 8 us, latches tcode and pcode, raises ready and puts the
+analog side back to sleep. A low en puts it to sleep at once, without clk.
+
 ```
  VDD ──┬────────────────────────────────────────────────────────────────┐
        │ ducat_header (sleep)                                           │
@@ -36,7 +42,37 @@ only during a conversion.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one whole run, `signoff run signoff/ducat.toml` on
+2026-12-19, on the schematics (no block is drawn yet). Each is the worst over
+the corners and temperatures that its row names.
+
+| Row | Limit | Measured | Worst at | Status |
+|---|---|---|---|---|
+| residual | at most 2.5 C | 6.35 C | ss_cold | missed, pending (1.50 C at tt, 2.52 C at ff_hot) |
+| residual_mismatch (30 samples) | at most 2.5 C | 2.46 C | tt, sample 14 | met |
+| untrimmed_spread (stretch) | none | 43.9 C | tt, 30 samples | reported |
+| residual_stretch | at most 1.5 C | 6.35 C | ss_cold | missed (stretch, gates nothing) |
+| supply_shift | at most 1.5 C | 7.45 C | ss_cold, 27 C | missed, pending (I_P moves 2.1 %) |
+| wake | at most 4 us | 1.93 us | ss_cold, -40 C | met |
+| wake_stretch | at most 2 us | 1.93 us | ss_cold, -40 C | met |
+| startup | at most 4 us | 2.01 us | ss_cold, -40 C | met (overshoot up to 118 % at ff_hot, 125 C) |
+| sleep_current | at most 1 uA | 0.007 uA | ff_hot | met |
+| active_current | at most 100 uA | 42.3 uA | tt, process phase | met (16.6 uA in the temperature phase) |
+| process_order | at least 10 % | 20.1 % | tt | met (26.8, 33.5, 40.3 MHz) |
+| process_ring_freq | at most 100 MHz | 53.8 MHz | ff_hot, 125 C | met |
+| function_tt | done = 1 | 1 | tt | met (tcode 28, pcode 265) |
+| function | done = 1 | 1 | every corner | met (tcode 22 and 36, pcode 140 and 426 at ss_cold and ff_hot) |
+| model_agreement | at most 1 C | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | | pending |
+
+At window 6 the macro bench measures f_S of 4.89 MHz and f_P/f_S of 0.435 at
+tt (3.38 MHz and 0.348 at ss_cold, 6.48 MHz and 0.560 at ff_hot), and tcode
+lies within 2 counts of 64 f_P/f_S at every corner. The trim and supply
+benches take each code from the mean ring periods (4 sum-ring and 2 PTAT-ring
+periods at reltol 1e-4) rather than counting a full window, and they add
+3.6 counts of counting error to the residual. What is not met, and why, is in
+the pending list that CI prints and in the design failure notes under `doc/`.
 
 ## Setting up
 
