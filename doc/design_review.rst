@@ -88,7 +88,10 @@ which part of the work will add it.
        to 46 minutes a run, and shorter windows are too coarse.
      - serious
      - The trim and supply benches take each code as 4096 times the ratio of
-       interpolated mean periods over 32 settled periods of each ring, and add
-       the worst-case counting error of 3.6 counts.
+       interpolated mean periods of settled rings, and add the worst-case
+       counting error of 3.6 counts. The plan asked for about 32 periods of
+       each ring. The benches use 4 sum-ring and 2 PTAT-ring periods, because
+       ring periods need reltol 1e-4 and 32 periods there made one trim run
+       take about 25 minutes.
      - residual, residual_mismatch and supply_shift, and the CI time that
-       .ci/run prints
+       .ci/run prints (26 minutes on 8 cores)
