@@ -17,6 +17,8 @@ xring_p vdda 0 ip_load 0 ptat_out ducat_ring
 xring_s vdda 0 is_ring 0 sum_out ducat_ring
 xready vdda 0 ip_cmp iv_cmp sleep ready ducat_ready
 
+* Gear integration, because trapezoidal ringing on the 0 V probe moves the
+* settled current by several percent at the slow corner.
 .option method=gear
 .control
 save i(vip)

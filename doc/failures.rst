@@ -58,6 +58,12 @@ Ring periods depended on the tolerance
    supply benches run at reltol = 1e-4, and they start from the operating
    point with the rings stopped, which cuts their run time by three.
 
+Trim run too short at the slow corner
+   The trim bench first sized each run from the typical PTAT period, and at
+   ss_cold (and in one mismatch sample) the PTAT ring gave fewer than three
+   edges by the end of the run at 25 C, so the whole run was void. A run that
+   gives too few edges is now repeated twice as long, at most three times.
+
 Comparisons in ngspice's control language
    A ``>`` inside ``let`` is taken as output redirection, which silently wrote
    a file and gave a code of 0. The benches use ``gt``, ``lt`` and ``le``.
