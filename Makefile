@@ -5,13 +5,14 @@ $(error PDK_ROOT must point at the installed kits)
 endif
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ducat_header ducat_core ducat_ring ducat_procring ducat_ready
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VVP := build/rtl/ducat_seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all main netlists rtl unit signoff test trim-nominal clean
+.PHONY: all main netlists rtl layout layout-picture extract unit signoff test trim-nominal convergence ring-ratio core-ratio crossed clean
 
 all: main
 
@@ -34,10 +35,21 @@ $(VVP): rtl/ducat_seq_cosim.sv rtl/ducat_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# The drawn core takes about two seconds, so it is always redrawn.
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ducat_core.tcl
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# the drawn core's match and extracted netlist, for reading
+extract: layout netlists
+	signoff extract signoff/ducat_core.toml ducat_core
+
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -55,6 +67,27 @@ test: unit signoff
 trim-nominal: netlists
 	signoff sim signoff/ducat.toml trim --corner tt --samples 0 --out build/nominal || true
 	tclsh benches/trim_nominal.tcl build/nominal/spec/trim/tt/run.log
+
+# Records kept outside CI. Each writes its own folder under build/.
+
+# trim bench at refine 1 and 2 (tolerance and step halved, settling and
+# period counts doubled) at the typical and the slow cold corner
+convergence: netlists
+	signoff sim signoff/ducat.toml trim --corner tt,ss_cold --samples 0 --at refine=1,2 -j $(JOBS) --out build/convergence
+	tclsh benches/convergence.tcl build/convergence
+
+# ring ratio error and core current ratio with the corners' own supplies and
+# temperatures, at the three locked corners
+ring-ratio: netlists
+	signoff sim benches/diagnostics.toml ring_ratio --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/ring_ratio
+
+core-ratio: netlists
+	signoff sim benches/diagnostics.toml core_ratio --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/core_ratio
+
+# each block's shortest bench at the crossed corners
+CROSSED := ss_cold_nominal,ss_hot,ff_cold,ff_hot_low_supply,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ss_low_rc,ff_high_rc
+crossed: netlists rtl
+	signoff sim benches/diagnostics.toml startup sleep procring ring_point wake --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build spec

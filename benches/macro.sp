@@ -6,6 +6,8 @@ Ducat macro bench: wake, one conversion at window 6, and back to sleep
 * The slow cold corner raises ready about 43 us into the run, which ends at 60 us.
 .param t_en_rise=3u w0=0 w1=1 w2=1 w3=0
 .include macro_rig.sp
+Vclk clk_src 0 PULSE(0 {vdd} 20n 1n 1n 61.5n 125n)
+Ven en_src 0 PWL(0 0 {t_en_rise} 0 {t_en_rise+1n} {vdd})
 
 .control
 set numdgt=10

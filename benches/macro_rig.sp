@@ -1,5 +1,6 @@
 * whole macro between its PMIC-side drivers and loads
-* The including deck sets t_en_rise and the window code w0..w3 (0 or 1).
+* The including deck sets the window code w0..w3 (0 or 1) and drives clk_src
+* (8 MHz) and en_src.
 .include ../spice/ducat_analog.spice
 .include ../spice/ducat.spice
 
@@ -9,11 +10,9 @@ Vsup vsup 0 PWL(0 0 1u {vdd})
 Rsup vsup VDD 1
 
 * 8 MHz reference clock, reset and enable, 1 ns edges through 100 ohm
-Vclk clk_src 0 PULSE(0 {vdd} 20n 1n 1n 61.5n 125n)
 Rclk clk_src clk 100
 Vrst rst_src 0 PWL(0 0 200n 0 201n {vdd})
 Rrst rst_src rst_n 100
-Ven en_src 0 PWL(0 0 {t_en_rise} 0 {t_en_rise+1n} {vdd})
 Ren en_src en 100
 
 * window pins strapped through 10k

@@ -9,7 +9,7 @@ renable enable_in enable 50
 xdriver enable 0 0 vdd vdd sleep sky130_fd_sc_hd__inv_2
 
 xheader vdd vdda 0 sleep ducat_header
-xcore vdda 0 ip_ring is_ring ip_cmp iv_cmp ducat_core
+xcore vdda 0 sleep ip_ring is_ring ip_cmp iv_cmp ducat_core
 
 * next stages: the two rings, stopped, and the bias-ready comparator
 vip ip_ring ip_load 0

@@ -1,69 +1,123 @@
-Ducat supply bench: code and core current over 1.62 to 1.98 V at 27 C
+Ducat supply bench: code and core currents over 1.62 to 1.98 V at 27 C
 
-* Timing, retries and tolerance as in the trim bench.
-.option reltol=1e-4
+* Settings and measurement loop as in the trim bench.
+* KLU runs the two rings in about 60 % of the time that the default solver takes.
+.option klu
+.param refine=1
+.csparam refine={refine}
 .param asleep=0 t_wake=1n t_sleep=1 t_tring_on=50n t_tring_off=2 t_pring_on=1 t_pring_off=2
 .include analog_rig.sp
 
 * A second header and core on the same supply, loaded by stopped rings and a
-* comparator, give the core's own I_P through an ammeter without probing
+* comparator, give the core's own currents through ammeters without probing
 * inside the macro.
 Xheader_probe VDD vdda_probe 0 sleep ducat_header
-Xcore_probe vdda_probe 0 ip_probe is_probe ipc_probe ivc_probe ducat_core
+Xcore_probe vdda_probe 0 sleep ip_probe is_probe ipc_probe ivc_probe ducat_core
 Vip ip_probe ip_load 0
+Vis is_probe is_load 0
 Xring_ip vdda_probe 0 ip_load 0 ring_ip_out ducat_ring
-Xring_is vdda_probe 0 is_probe 0 ring_is_out ducat_ring
+Xring_is vdda_probe 0 is_load 0 ring_is_out ducat_ring
 Xready_probe vdda_probe 0 ipc_probe ivc_probe sleep ready_probe ducat_ready
 
 .control
 set numdgt=10
-save sum_clk ptat_clk vsup i(Vip)
+save sum_clk ptat_clk vsup i(Vip) i(Vis)
 
-* Points above 2 are temperatures at the corner supply, for the slope. The
-* rest are supplies at 27 C.
-foreach point 25 105 1.62 1.71 1.8 1.89 1.98
+* Two temperatures at the corner supply give the slope. The rest are
+* supplies at 27 C.
+compose point_temps values 25 105 27 27 27 27 27
+compose point_supplies values 0 0 1.62 1.71 1.8 1.89 1.98
+
+* settings, refined together for the convergence run
+let step = 2n / refine
+let settle = 0.5u * refine
+let sum_periods = 4 * refine
+let ptat_periods = 2 * refine
+let sum_mid = sum_periods / 2 + 1
+let sum_last = sum_periods + 1
+let ptat_mid = ptat_periods / 2 + 1
+let ptat_last = ptat_periods + 1
+
+* The tolerance is set by literal values, because an option given through $&
+* is read back as a string after a reset.
+if refine gt 1
+  option reltol=5e-5
+else
+  option reltol=1e-4
+end
+
+let index = 0
+while index lt length(point_temps)
   setplot const
-  let temp_c = 27
-  if $point gt 2
-    let temp_c = $point
-  else
-    alterparam vdd=$point
+  let temp_c = point_temps[index]
+  let supply = point_supplies[index]
+  if supply gt 0
+    alterparam vdd=$&supply
     reset
   end
   option temp=$&temp_c
-  let tstop = 0.6u + 3 * 1.3 * 500n * 300 / (temp_c + 273)
+
+  * The run length follows the PTAT period, which scales roughly as 1/T,
+  * guessed at first and then taken from the last point with 15 % to spare.
+  * A run that gives too few edges is repeated twice as long.
+  let period = 650n * 300 / (temp_c + 273)
+  if index gt 0
+    let period = 1.15e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+  end
+  let tstop = settle + 50n + (ptat_periods + 1) * period
   let found = 0
+  let attempt = 0
   let vdd_v = 0
   let sum_ns = 0
   let ptat_ns = 0
+  let drift_pct = 0
   let ip_ua = 0
-  repeat 3
-    if const.found eq 0
-      tran 2n $&const.tstop
-      let vhalf = 0.5 * v(vsup)[0]
-      let sum_t = 0
-      let ptat_t = 0
-      meas tran sum_t TRIG v(sum_clk) VAL=$&vhalf TD=0.6u RISE=1 TARG v(sum_clk) VAL=$&vhalf TD=0.6u RISE=5
-      meas tran ptat_t TRIG v(ptat_clk) VAL=$&vhalf TD=0.6u RISE=1 TARG v(ptat_clk) VAL=$&vhalf TD=0.6u RISE=3
-      if sum_t gt 0 and ptat_t gt 0
-        meas tran ip_a AVG i(Vip) FROM=0.6u TO=$&const.tstop
-        let const.found = 1
-        let const.vdd_v = v(vsup)[0]
-        let const.sum_ns = sum_t * 1e9 / 4
-        let const.ptat_ns = ptat_t * 1e9 / 2
-        let const.ip_ua = ip_a * 1e6
-      else
-        let const.tstop = 2 * const.tstop
+  let is_ua = 0
+  while found eq 0 and attempt lt 3
+    let attempt = attempt + 1
+    tran $&step $&tstop
+    let vhalf = 0.5 * v(vsup)[0]
+    let sum_first = 0
+    let sum_second = 0
+    let ptat_first = 0
+    let ptat_second = 0
+    meas tran sum_first TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_mid
+    meas tran sum_second TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_mid TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_last
+    meas tran ptat_first TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid
+    meas tran ptat_second TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_last
+    if sum_first gt 0 and sum_second gt 0 and ptat_first gt 0 and ptat_second gt 0
+      let const.found = 1
+      let const.vdd_v = v(vsup)[0]
+      let const.sum_ns = (sum_first + sum_second) * 1e9 / const.sum_periods
+      let const.ptat_ns = (ptat_first + ptat_second) * 1e9 / const.ptat_periods
+
+      * drift between the two halves of each ring's record, in percent
+      let sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
+      let ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
+      let const.drift_pct = sum_drift
+      if ptat_drift gt sum_drift
+        let const.drift_pct = ptat_drift
       end
-      destroy all
+
+      * core currents through the probe's ammeters
+      meas tran ip_a AVG i(Vip) FROM=$&const.settle TO=$&const.tstop
+      meas tran is_a AVG i(Vis) FROM=$&const.settle TO=$&const.tstop
+      let const.ip_ua = ip_a * 1e6
+      let const.is_ua = is_a * 1e6
+    else
+      let const.tstop = 2 * const.tstop
     end
+    setplot const
+    destroy all
   end
-  setplot const
+
   if found eq 0
-    echo "Error: a temperature ring gave too few edges at point $point"
+    echo "Error: a temperature ring gave too few edges at point $&index"
     quit 1
   end
-  print vdd_v temp_c sum_ns ptat_ns ip_ua
+  print vdd_v temp_c sum_ns ptat_ns drift_pct ip_ua is_ua
+  let last_temp = temp_c
+  let index = index + 1
 end
 .endc
 .end

@@ -2,52 +2,110 @@ Ducat trim bench: mean ring periods at nine temperatures
 
 * The analog side starts awake at its operating point with the rings stopped,
 * so the core and the ring bias are settled when the rings start at 50 ns.
-* Each code is 4096 times the ratio of the mean periods, over 4 sum-ring and
-* 2 PTAT-ring periods from 0.6 us on. The first run length follows the PTAT
-* period, which scales roughly as 1/T. A slow corner that gives too few edges
-* is run again twice as long, at most three times.
-*
-* Ring periods need a tight relative tolerance: at reltol=1e-3 the code came
-* out 1.2 % low against 1e-4, and it moved with the time step.
-.option reltol=1e-4
+* Each code is 4096 times the ratio of the mean ring periods once settled.
+* Settling, period counts, step and tolerance scale together with refine,
+* which the convergence run raises to 2. The supply bench runs the same loop,
+* because ngspice's control language has no procedures and a sourced script
+* with its own loops upset its parser inside the loop of a deck.
+* KLU runs the two rings in about 60 % of the time that the default solver takes.
+.option klu
+.param refine=1
+.csparam refine={refine}
 .param asleep=0 t_wake=1n t_sleep=1 t_tring_on=50n t_tring_off=2 t_pring_on=1 t_pring_off=2
 .include analog_rig.sp
 
 .control
 set numdgt=10
 save sum_clk ptat_clk vsup
-foreach t -40 -20 0 25 45 65 85 105 125
-  option temp=$t
+
+* temperatures at the corner supply
+compose point_temps values (-40) (-20) 0 25 45 65 85 105 125
+let point_supplies = 0 * point_temps
+
+* settings, refined together for the convergence run
+let step = 2n / refine
+let settle = 0.5u * refine
+let sum_periods = 4 * refine
+let ptat_periods = 2 * refine
+let sum_mid = sum_periods / 2 + 1
+let sum_last = sum_periods + 1
+let ptat_mid = ptat_periods / 2 + 1
+let ptat_last = ptat_periods + 1
+
+* The tolerance is set by literal values, because an option given through $&
+* is read back as a string after a reset.
+if refine gt 1
+  option reltol=5e-5
+else
+  option reltol=1e-4
+end
+
+let index = 0
+while index lt length(point_temps)
   setplot const
-  let tstop = 0.6u + 3 * 1.3 * 500n * 300 / ($t + 273)
+  let temp_c = point_temps[index]
+  let supply = point_supplies[index]
+  if supply gt 0
+    alterparam vdd=$&supply
+    reset
+  end
+  option temp=$&temp_c
+
+  * The run length follows the PTAT period, which scales roughly as 1/T,
+  * guessed at first and then taken from the last point with 15 % to spare.
+  * A run that gives too few edges is repeated twice as long.
+  let period = 650n * 300 / (temp_c + 273)
+  if index gt 0
+    let period = 1.15e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+  end
+  let tstop = settle + 50n + (ptat_periods + 1) * period
   let found = 0
+  let attempt = 0
+  let vdd_v = 0
   let sum_ns = 0
   let ptat_ns = 0
-  repeat 3
-    if const.found eq 0
-      tran 2n $&const.tstop
-      let vhalf = 0.5 * v(vsup)[0]
-      let sum_t = 0
-      let ptat_t = 0
-      meas tran sum_t TRIG v(sum_clk) VAL=$&vhalf TD=0.6u RISE=1 TARG v(sum_clk) VAL=$&vhalf TD=0.6u RISE=5
-      meas tran ptat_t TRIG v(ptat_clk) VAL=$&vhalf TD=0.6u RISE=1 TARG v(ptat_clk) VAL=$&vhalf TD=0.6u RISE=3
-      if sum_t gt 0 and ptat_t gt 0
-        let const.found = 1
-        let const.sum_ns = sum_t * 1e9 / 4
-        let const.ptat_ns = ptat_t * 1e9 / 2
-      else
-        let const.tstop = 2 * const.tstop
+  let drift_pct = 0
+  let ip_ua = 0
+  let is_ua = 0
+  while found eq 0 and attempt lt 3
+    let attempt = attempt + 1
+    tran $&step $&tstop
+    let vhalf = 0.5 * v(vsup)[0]
+    let sum_first = 0
+    let sum_second = 0
+    let ptat_first = 0
+    let ptat_second = 0
+    meas tran sum_first TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_mid
+    meas tran sum_second TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_mid TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_last
+    meas tran ptat_first TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid
+    meas tran ptat_second TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_last
+    if sum_first gt 0 and sum_second gt 0 and ptat_first gt 0 and ptat_second gt 0
+      let const.found = 1
+      let const.vdd_v = v(vsup)[0]
+      let const.sum_ns = (sum_first + sum_second) * 1e9 / const.sum_periods
+      let const.ptat_ns = (ptat_first + ptat_second) * 1e9 / const.ptat_periods
+
+      * drift between the two halves of each ring's record, in percent
+      let sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
+      let ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
+      let const.drift_pct = sum_drift
+      if ptat_drift gt sum_drift
+        let const.drift_pct = ptat_drift
       end
-      destroy all
+    else
+      let const.tstop = 2 * const.tstop
     end
+    setplot const
+    destroy all
   end
-  setplot const
+
   if found eq 0
-    echo "Error: a temperature ring gave too few edges at $t C"
+    echo "Error: a temperature ring gave too few edges at point $&index"
     quit 1
   end
-  let temp_c = $t
-  print temp_c sum_ns ptat_ns
+  print temp_c sum_ns ptat_ns drift_pct
+  let last_temp = temp_c
+  let index = index + 1
 end
 .endc
 .end

@@ -4,10 +4,12 @@ source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set found [figures::read [file join $folder run.log]]
-set points [trim::points [figures::records $found {temp_c sum_ns ptat_ns}] 12]
+set records [figures::records $found {temp_c sum_ns ptat_ns drift_pct}]
+set points [trim::points $records 12]
 if {[llength $points] != 9} {
     error "expected nine temperatures, found [llength $points]"
 }
+puts "worst_drift_pct = [trim::drift $records]"
 
 # per-die fit at 25 and 105 C
 set line [trim::line $points 25 105]

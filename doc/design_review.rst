@@ -95,3 +95,57 @@ which part of the work will add it.
        take about 25 minutes.
      - residual, residual_mismatch and supply_shift, and the CI time that
        .ci/run prints (26 minutes on 8 cores)
+   * - R10
+     - Supply bench at every corner, 27 C. The code moves 6.9 to 7.5 C
+       against 1.5 C, and with ideal currents the ring ratio error
+       e = f(1 uA)/f(2 uA)/0.5 - 1 runs from +2.37 % at 1.62 V to -0.19 % at
+       1.98 V at tt. At ss_cold the rings bend the code by about 4.5 C at
+       -40 C.
+     - serious
+     - Every starving device conducts all the time at its diode's drain
+       voltage, in five stages. Target: e moves by at most 0.15 % over the
+       supply at each corner, and bends the code by at most 0.5 C over
+       temperature.
+     - supply_shift and residual at every corner, and the ring diagnostic
+       (``make ring-ratio``) recorded in the design failure notes
+   * - R11
+     - Trim bench at ss_cold and ff_hot, -40 C, and the supply bench. The
+       core's nfet pair (effective W/L of 3.6) is not in weak inversion, its
+       drain difference swings with temperature and gives a pair offset of
+       up to 3 mV, and I_P moves 2.05 % over the supply.
+     - serious
+     - Pair units deep in weak inversion, matched devices at equal drain
+       voltages, pair offset within 0.3 mV over temperature, and
+       I_P/(I_P + I_V) within 0.15 % over the supply at each corner.
+     - residual and supply_shift at every corner, with the core's own ratio
+       shift printed by the supply bench (ratio_shift_pct), and the core
+       diagnostic (``make core-ratio``)
+   * - R12
+     - Trim bench over 30 samples at tt. The code at 25 C spreads by 5.6 %,
+       the untrimmed error reaches 44 C and residual_mismatch is met at
+       2.46 C, inside the benches' own numerical error.
+     - serious
+     - The devices that set the ratio get the area or inversion level that
+       matching needs, with pfet_01v8_lvt kept out of weak inversion where
+       it sets the ratio.
+     - residual_mismatch over 30 samples and untrimmed_spread (printed)
+   * - R13
+     - Trim and supply benches. Each code came from 2 PTAT-ring and 4
+       sum-ring periods at reltol 1e-4, and the code moved by about 5 counts
+       (0.9 C) with the tolerance and the time step.
+     - serious
+     - Settling, period count, tolerance and step are chosen by a recorded
+       convergence run so that the code's simulation error stays within
+       0.05 %, and both benches fail a run whose successive periods still
+       drift beyond that.
+     - the convergence run (``make convergence``) in the design failure
+       notes, and the drift check inside the trim and supply benches
+   * - R14
+     - Wake at ss_cold, -40 C, for any conversion after the first of a
+       burst. After 1 us of sleep the start-up node kept up to 0.6 V and
+       bias-ready took 3.86 us, against 1.93 us from zero state.
+     - serious
+     - A sleep input to the core holds its inner nodes while asleep. The
+       wake bench wakes the macro from zero state, after 1 us and after
+       100 us of sleep, and takes the worst.
+     - wake and wake_stretch at every corner and both temperature ends

@@ -142,3 +142,66 @@ Ring output toggles before its enable
    ratio came out 0.58 at ss, -40 C against a true 0.35. It now measures from
    0.5 us after tring_en rises. The sequencer holds its ring counters cleared
    until then, so the codes never saw these edges.
+
+Sleep clamps alone did not fix the core's supply shift
+   The first-cut core with a sleep port, clamps on kick, ng, pg, pv, vc and
+   nb, and a stacked injector wakes inside a burst like the first wake
+   (2.93, 2.08 and 2.31 us to bias-ready at ss_cold, -40 C for the first
+   wake and after 1 and 100 us of sleep, wake bench). The stacked injector
+   leaks 0.46 % of I_P at ff_hot. Its DC figures are those of the first cut:
+   I_P/(I_P + I_V) moves 0.79 %, 0.82 % and 0.78 % over the supply at tt,
+   ss_cold and ff_hot, the pair offset spans -1.2 to +2.7 mV over
+   temperature, and the curvature left with ideal rings is 1.52 C at
+   ss_cold (core diagnostic).
+
+Equal-drain core oscillated
+   We moved the non-diode drain of the nfet pair off the pfet diode. MN1's
+   drain d1 drives a small nfet that sinks the mirror diode's current, so
+   both pair devices and both mirror devices sit at equal drain voltages. At
+   DC this held I_P within 0.12 % and the ratio within 0.08 % over 1.62 to
+   1.98 V at tt (0.19 % at ss_cold), with the pair offset inside 0.17 mV at
+   every corner. But d1 is a high-impedance node inside the self-biased
+   loop, so the loop gain rose to 38 dB, and three poles fell between
+   75 kHz and 1 MHz (d1, the mirror gate pg with about 10 pF of gate area,
+   and ng). A 20 nA step at d1 grew into a relaxation oscillation between
+   0.3 and 36 uA. A 9.8 pF capacitor from d1 to VDDA gave 55 degrees of
+   margin.
+
+Compensated equal-drain core started too slowly
+   Any overshoot of I_P lifts ng by I_P R1. MN1, whose source has no
+   resistor, then empties d1 within 0.1 us to far below its operating
+   point, and the core climbs back at about I_P over the 10 pF. An injector
+   on pg, pass switches from d1 to ng or to pg, and a kick released by an
+   I_P copy or by d1 all settled in 8 to 12 us at tt, against 4 us.
+
+Self-cascoded mirror diode at ff, 125 C
+   At ff, 125 C the I_V diode takes only 0.19 V of VSG, and its upper
+   device runs at 50 mV of VDS in its linear region while the copies' upper
+   devices are saturated. The copies ran 2 to 3 % above the diode at 125 C,
+   which left -2.2 C of residual after the 25/105 C trim. A lower device of
+   L = 4 cut this to -0.86 C, at the cost of 0.73 V of VSG at ss, -40 C.
+
+Replica loop with a gain stage latched
+   The same gain-node arrangement on the VBE replica has no second feedback
+   path, so the loop around its drain node is positive and latched at
+   I_V = 0. A composite follower whose drain sits on the I_V diode is used
+   instead.
+
+Cascode gates on an emitter starved the copies hot
+   Cascode gates taken from Q2's emitter make the copies track the core
+   rather than VDDA, but at ff, 125 C the emitter sits at 0.42 V, which
+   turns the cascode off for any output above about 0.6 V. A follower from
+   ng works at ss, -40 C but still leaves only 0.7 to 0.8 V of output range
+   at ff, 125 C.
+
+Long narrow pfet stopped the simulator at ss
+   A pfet_01v8 or pfet_01v8_hvt of W = 0.42, L = 20 stops ngspice at ss with
+   "Pclm is not positive", and the operating point is lost with no figure
+   printed. Four devices of L = 8 in series avoid that model bin.
+
+Old ring periods drifted between the halves of a record
+   The trim bench now compares the mean period over the first and the second
+   half of each ring's record. With the first-cut ring the halves differed by
+   0.4 to 5 % at tt (8 sum-ring and 4 PTAT-ring periods from 0.6 us after
+   the rings start), so its codes were not settled to the 0.05 % that the
+   residual budget books, and the bench now fails such a run.

@@ -6,7 +6,7 @@
 Xheader VDD VDDA VSS sleep ducat_header
 
 * bias
-Xcore VDDA VSS ip_ring is_ring ip_cmp iv_cmp ducat_core
+Xcore VDDA VSS sleep ip_ring is_ring ip_cmp iv_cmp ducat_core
 
 * temperature rings, one layout used twice
 Xptat VDDA VSS ip_ring tring_en ptat_out ducat_ring

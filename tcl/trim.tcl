@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] figures.tcl]
 namespace eval trim {
     # worst-case counting error once both trim points round against us
     variable count_error 3.6
+
 }
 
 # Code that the counters give for a window of 2^bits sum-ring periods
@@ -82,18 +83,50 @@ proc trim::spread {values} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
-# Supply bench: code shift in C, and the core current's spread in percent of its mean.
-# Records at 27 C carry the supply sweep, those at 25 and 105 C the slope.
+# Peak-to-peak spread in percent of the mean
+proc trim::relative_spread {values what} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$mean <= 0} {
+        error "the $what is not positive: $mean"
+    }
+    return [expr {100.0 * [spread $values] / $mean}]
+}
+
+# Worst change in percent between the two halves of a ring's record
+proc trim::drift {records} {
+    set worst 0.0
+    foreach record $records {
+        set drift [dict get $record drift_pct]
+        if {$drift < 0} {
+            error "negative drift $drift % at [dict get $record temp_c] C"
+        }
+        if {$drift > $worst} {
+            set worst $drift
+        }
+    }
+    return $worst
+}
+
+# Supply bench: code shift in C, and the spreads of the core's I_P and of
+# I_P/(I_P + I_V) in percent of their means. Records at 27 C carry the supply
+# sweep, those at 25 and 105 C the slope.
 proc trim::supply {records bits} {
     set slope_points {}
     set codes {}
     set currents {}
+    set ratios {}
     foreach record $records {
         set temperature [dict get $record temp_c]
         set value [code [dict get $record sum_ns] [dict get $record ptat_ns] $bits]
         if {$temperature == 27} {
             lappend codes $value
-            lappend currents [dict get $record ip_ua]
+            set ip [dict get $record ip_ua]
+            set is [dict get $record is_ua]
+            if {$ip <= 0 || $is <= 0} {
+                error "the core current is not positive: I_P $ip uA, I_P + I_V $is uA"
+            }
+            lappend currents $ip
+            lappend ratios [expr {double($ip) / $is}]
         } else {
             lappend slope_points [list $temperature $value]
         }
@@ -102,9 +135,7 @@ proc trim::supply {records bits} {
         error "the supply sweep has [llength $codes] points at 27 C, not five"
     }
     set slope [lindex [line $slope_points 25 105] 0]
-    set mean [expr {[tcl::mathop::+ {*}$currents] / double([llength $currents])}]
-    if {$mean <= 0} {
-        error "the core current is not positive: $mean"
-    }
-    return [list [expr {[spread $codes] / $slope}] [expr {100.0 * [spread $currents] / $mean}]]
+    return [list [expr {[spread $codes] / $slope}] \
+        [relative_spread $currents "core current"] \
+        [relative_spread $ratios "current ratio"]]
 }

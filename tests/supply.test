@@ -9,15 +9,15 @@ proc near {value expected {tolerance 1e-6}} {
 }
 
 # one record, with the PTAT period set from the code wanted at W = 12
-proc record {vdd temperature code current} {
+proc record {vdd temperature code current {sum 2.2}} {
     dict create vdd_v $vdd temp_c $temperature sum_ns 250.0 \
-        ptat_ns [expr {4096 * 250.0 / $code}] ip_ua $current
+        ptat_ns [expr {4096 * 250.0 / $code}] ip_ua $current is_ua $sum
 }
 
-proc sweep {codes currents} {
+proc sweep {codes currents {sums {2.2 2.2 2.2 2.2 2.2}}} {
     set records [list [record 1.8 25 1909.5 1.0] [record 1.8 105 2413.5 1.1]]
-    foreach vdd {1.62 1.71 1.8 1.89 1.98} code $codes current $currents {
-        lappend records [record $vdd 27 $code $current]
+    foreach vdd {1.62 1.71 1.8 1.89 1.98} code $codes current $currents sum $sums {
+        lappend records [record $vdd 27 $code $current $sum]
     }
     return $records
 }
@@ -59,6 +59,21 @@ test supply-7 {no slope point is an error} -body {
 
 test supply-8 {a dead core is an error} -body {
     trim::supply [sweep {1922 1922 1922 1922 1922} {0 0 0 0 0}] 12
+} -returnCodes error -match glob -result {the core current is not positive*}
+
+test supply-9 {I_P and I_P + I_V moving together leave the ratio flat} -body {
+    lassign [trim::supply [sweep {1922 1922 1922 1922 1922} {0.99 1.0 1.0 1.0 1.01} {1.98 2.0 2.0 2.0 2.02}] 12] shift current ratio
+    list [near $current 2.0] [near $ratio 0]
+} -result {1 1}
+
+test supply-10 {ratio spread in percent of its mean, in both orders} -body {
+    set rising [lindex [trim::supply [sweep {1922 1922 1922 1922 1922} {1 1 1 1 1} {2.002 2.001 2.0 1.999 1.998}] 12] 2]
+    set falling [lindex [trim::supply [sweep {1922 1922 1922 1922 1922} {1 1 1 1 1} {1.998 1.999 2.0 2.001 2.002}] 12] 2]
+    list [near $rising 0.2 1e-5] [near $falling 0.2 1e-5]
+} -result {1 1}
+
+test supply-11 {a dead sum copy is an error, not a large ratio} -body {
+    trim::supply [sweep {1922 1922 1922 1922 1922} {1 1 1 1 1} {2.2 2.2 0 2.2 2.2}] 12
 } -returnCodes error -match glob -result {the core current is not positive*}
 
 cleanupTests

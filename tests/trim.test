@@ -86,4 +86,31 @@ test trim-log-5 {a temperature printed twice is an error} -body {
     trim::points {{temp_c 25 sum_ns 250 ptat_ns 500} {temp_c 25 sum_ns 250 ptat_ns 510}} 12
 } -returnCodes error -result {temperature 25 appears twice}
 
+# drift between the halves of a ring's record
+proc drifting {first second} {
+    list [dict create temp_c -40 drift_pct $first] [dict create temp_c 125 drift_pct $second]
+}
+
+test trim-drift-1 {the worst drift is returned when it comes last} -body {
+    trim::drift [drifting 0.01 0.03]
+} -result 0.03
+
+test trim-drift-2 {the worst drift is returned when it comes first} -body {
+    trim::drift [drifting 0.03 0.01]
+} -result 0.03
+
+test trim-drift-3 {a negative drift is a garbled record} -body {
+    trim::drift [drifting 0.01 -0.1]
+} -returnCodes error -result {negative drift -0.1 % at 125 C}
+
+test trim-drift-4 {a log without drift figures is an error} -body {
+    set found [figures::read [file join $cases trim_log_short.txt]]
+    figures::records $found {temp_c drift_pct}
+} -returnCodes error -result {no figure drift_pct in the log}
+
+test trim-drift-5 {drift from a log} -body {
+    set found [figures::read [file join $cases trim_log_linear.txt]]
+    trim::drift [figures::records $found {temp_c sum_ns ptat_ns drift_pct}]
+} -result 0.004
+
 cleanupTests
