@@ -13,7 +13,7 @@ lassign [trim::line $points 25 105] slope intercept
 
 set channel [open [file join [file dirname [info script]] trim_nominal.txt] w]
 puts $channel "# Transfer line of the typical die, codes against C, from the trim bench at"
-puts $channel "# the typical corner on the schematic. Written by 'make trim-nominal'."
+puts $channel "# the typical corner, drawn core extracted. Written by 'make trim-nominal'."
 puts $channel "slope = $slope"
 puts $channel "intercept = $intercept"
 close $channel

@@ -107,7 +107,9 @@ which part of the work will add it.
        supply at each corner, and bends the code by at most 0.5 C over
        temperature.
      - supply_shift and residual at every corner, and the ring diagnostic
-       (``make ring-ratio``) recorded in the design failure notes
+       (``make ring-ratio``) recorded in the design failure notes. Both rows
+       are pending: the comparator ring that holds the bend is kept out of
+       the product by its simulation cost.
    * - R11
      - Trim bench at ss_cold and ff_hot, -40 C, and the supply bench. The
        core's nfet pair (effective W/L of 3.6) is not in weak inversion, its
@@ -139,7 +141,8 @@ which part of the work will add it.
        0.05 %, and both benches fail a run whose successive periods still
        drift beyond that.
      - the convergence run (``make convergence``) in the design failure
-       notes, and the drift check inside the trim and supply benches
+       notes, and the drift goals on the trim and supply benches
+       (worst_drift_pct, pending while it exceeds 0.05 %)
    * - R14
      - Wake at ss_cold, -40 C, for any conversion after the first of a
        burst. After 1 us of sleep the start-up node kept up to 0.6 V and

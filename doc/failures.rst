@@ -199,9 +199,77 @@ Long narrow pfet stopped the simulator at ss
    "Pclm is not positive", and the operating point is lost with no figure
    printed. Four devices of L = 8 in series avoid that model bin.
 
-Old ring periods drifted between the halves of a record
-   The trim bench now compares the mean period over the first and the second
-   half of each ring's record. With the first-cut ring the halves differed by
-   0.4 to 5 % at tt (8 sum-ring and 4 PTAT-ring periods from 0.6 us after
-   the rings start), so its codes were not settled to the 0.05 % that the
-   residual budget books, and the bench now fails such a run.
+Comparator ring: linear, but four times as costly to simulate
+   The second ring attempt (the commit before the first-cut ring was put back)
+   has five stages, each a 7x7 um MIM capacitor, and one nfet_01v8_lvt sink
+   (W=8 L=8) behind a replica-biased cascode that never stops. The sink is
+   steered through two series switches to whichever capacitor is ramping, or
+   into VDDA while en is low. Each stage has an nfet differential comparator
+   against a shared threshold, with a tail of half the ring current so that
+   its delay scales as 1/I. A fired capacitor is pulled low and is reset to
+   VDDA once the next stage fires, and with en low stage 5 is held low and
+   the others high, so the first ramp is always stage 1. The ring ratio
+   error e = f(1 uA)/f(2 uA)/0.5 - 1 with ideal currents (ring diagnostic,
+   reltol 5e-5, 8 periods) against the first-cut ring:
+
+   ========  ==========================  ==========================
+   Corner    e over 1.62 to 1.98 V       bend of e over -40 to 125 C
+   ========  ==========================  ==========================
+   tt        2.54 % before, 0.19 % now   0.42 % before, 0.03 % now
+   ss_cold   2.41 % before, 0.21 % now   1.20 % before, 0.06 % now
+   ff_hot    2.17 % before, 0.33 % now   0.33 % before, 0.08 % now
+   ========  ==========================  ==========================
+
+   The spread over the supply still misses the 0.15 % budget, because about
+   1 ns a stage (comparator 0.41 ns, inverters 0.33 ns, switch 0.19 ns, ramp
+   0.17 ns at tt) does not scale with 1/I, and the ramp swing follows VDDA.
+   The ring has 104 transistors against 41, and two of them running in the
+   macro take about four times the simulation time of the first cut (68 s
+   against 17 s a microsecond at tt). With the trim bench at 2 PTAT-ring
+   periods a temperature, one trim run took about 13 minutes, so the 30
+   mismatch runs alone would take CI past an hour. The comparator ring is
+   therefore not in the product yet. It needs a trim bench that costs less
+   per sample, or a ring with fewer fast nodes.
+
+Short reset pfets leaked into the timing capacitors hot
+   At ff, 125 C each reset pfet of L = 0.15 leaked about 20 nA into its
+   ramping capacitor, which bent e from +0.43 % at 25 C to -2.48 % at
+   125 C. At L = 0.5 the leak is 0.3 pA. The rest of the bend came from the
+   comparator's lvt load of L = 0.5, which leaked hot and made the
+   comparator slower than 1/I at 1 uA. At L = 1 the bend is 0.08 %.
+
+Sink in triode behind its replica cascode
+   With a W=4 L=16 sink at 2 uA the replica cascode held the sink drain near
+   0.16 V, below its saturation voltage, and the drain rippled by 30 mV with
+   each ramp, so e moved by about 1.3 % over the supply. The sink and its
+   diode now run at W/L = 1 with L = 2 cascodes biased from a regular-Vt
+   diode, which leaves at least 50 mV of saturation margin everywhere.
+
+Inverter detector on a slow ramp
+   A minimum inverter watching a 9 mV/ns ramp lagged it by a fixed time set
+   by its own current at the trip point, 1.0 ns at 1.62 V against 0.5 ns at
+   1.98 V (tt) and 3.6 ns at ss, -40 C, so e followed the supply. Larger or
+   lvt inverters drew 1 to 4 pC of crowbar charge per crossing. The
+   differential comparator replaced it.
+
+Trim bench not yet within its 0.05 % simulation error
+   The convergence run (``make convergence``, first-cut ring and drawn core)
+   compares the trim bench at its normal settings (reltol 1e-4, step 2 ns,
+   0.5 us of settling, 4 sum-ring and 2 PTAT-ring periods) with tolerance
+   and step halved and settling and period counts doubled. The codes moved
+   by +0.08 to +0.24 % at ss_cold and +0.01 to +0.25 % at tt (the refined
+   tt run stopped after eight of nine temperatures at its 20-minute limit),
+   and the residual at ss_cold went from 6.01 to 5.75 C. The two halves of
+   each ring's record differ by up to 0.16 % at the normal settings and by
+   at most 0.026 % at the refined ones. The refined settings cost about four
+   times as much, which the 30 mismatch runs can't afford in CI, so the
+   normal settings stay, their drift is a goal of the sign-off
+   configuration, and it stands in the pending list. With the comparator
+   ring the same comparison moved the code by up to 0.13 % and its halves
+   differed by up to 0.34 %.
+
+Drift of the first-cut core
+   With the first-cut core and ring the halves of each ring's record
+   differed by 0.4 to 5 % at tt (8 sum-ring and 4 PTAT-ring periods from
+   0.6 us after the rings start), and with the equal-drain core by 0.02 to
+   0.16 %, so most of the old drift was the core still settling.

@@ -84,7 +84,20 @@ make
 The first command installs what the Debian image lacks. The second builds the
 netlists and the sequencer and runs one conversion of the whole macro at the
 typical corner, printing tcode and pcode. `make test` runs what CI runs: the
-unit tests, then `signoff run` on every configuration in `signoff/`.
+unit tests, the drawn core, then `signoff run` on every configuration in
+`signoff/`.
+
+Longer records are make targets of their own, kept out of CI:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the core into `build/layout/` (Magic, about two seconds) |
+| `make layout-picture` | renders `doc/ducat_core_layout.png` with KLayout |
+| `make extract` | the drawn core's match and extracted netlist, for reading |
+| `make convergence` | the trim bench at tt and ss_cold with tolerance and step halved and settling and period counts doubled, against the normal settings |
+| `make ring-ratio` | the ring ratio error with ideal bias currents over supply and temperature at the three corners (about 15 minutes a corner) |
+| `make core-ratio` | the core's currents, their ratio over supply and the curvature left with ideal rings |
+| `make crossed` | each block's shortest bench at the crossed corners |
 
 ## Tools
 
@@ -93,6 +106,8 @@ unit tests, then `signoff run` on every configuration in `signoff/`.
 | signoff | the project's sign-off. It runs the benches at every corner and judges each figure against the specification. Its last line alone decides, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every transistor run, with d_cosim for the sequencer |
 | xschem | netlists of the leaf cells |
+| Magic | the drawn core, from `layout/ducat_core.tcl` |
+| KLayout (Python module) | the picture of the drawn core |
 | Icarus Verilog | the sequencer inside ngspice |
 | Tcl 8.6 with tcltest | arithmetic on bench results, and its tests |
 | GNU make, patch | the build, and planted faults |
@@ -104,10 +119,11 @@ The SKY130 kit (sky130A) must be installed under `$PDK_ROOT`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
+| `layout/` | the Magic script that draws the core, and the script for its picture |
 | `spice/` | `ducat_analog` and the top `ducat`, hand-written SPICE |
 | `rtl/` | the sequencer and its co-simulation wrapper |
 | `benches/` | ngspice benches and the Tcl scripts that finish their figures |
 | `tcl/` | bench arithmetic (trim fit, residual, process step) |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures |
+| `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list |
+| `doc/` | design review, design failures, crossed corners, the layout picture |
