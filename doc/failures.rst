@@ -174,6 +174,34 @@ Compensated equal-drain core started too slowly
    on pg, pass switches from d1 to ng or to pg, and a kick released by an
    I_P copy or by d1 all settled in 8 to 12 us at tt, against 4 us.
 
+Equal-drain core tamed by moving MNA onto s2
+   With MNA's source on e1 the loop had 38 dB of gain, and after the first
+   current spike the core could latch, because with MNA off Q1 carries less
+   current, e1 falls and MN1 holds d1 low. With MNA's source on s2, R1
+   degenerates it, the loop gain falls to 23 to 29 dB with 73 to 79 degrees
+   of phase margin at 1.2 to 2.4 MHz (loop broken at MNA's gate, tt, ss and
+   ff at -40 and 125 C), and 0.2 pF from d1 to each rail is enough. Q2 then
+   carries MN2 and MNA, so I_P = VT ln(4)/(2 R1). A resistor from d1 to ng
+   moved I_P by 20 % over the supply, a capacitor from d1 to ng or e1 was
+   unstable, and holding d1 to ng during start-up left the core at zero or
+   at 13 uA, so none of them was kept.
+
+Start-up of the equal-drain core
+   A weak kick release (MS2 W = 1.5) left kick half on, which gave a false
+   operating point at 0.3 uA at ss, -40 C and a 6 % injector leak at ff,
+   -40 C; W = 6 fixed it. Kick hysteresis latched kick low with the core at
+   zero at ff, hot, and was dropped. A 2.67 us recovery at ff, -40 C was
+   cut by stronger d1-ng clamps and a 0.42/6 injector. A version with every
+   device 4 VT above saturation at ss, 1.62 V, -40 C (pair 160/1, mirror
+   40/4 under 160/0.5) held the ratio within 0.1 % over the supply but
+   started in 3.9 us at tt and 5.7 us at tt, -40 C, so the faster core with
+   four devices short of that margin was kept.
+
+Temperature lost after a reset in bench scratch decks
+   ngspice's reset drops a temperature set with ``set temp``, so early
+   start-up checks at ss and ff ran at 27 C. The benches set the temperature
+   with ``option temp`` after every reset.
+
 Self-cascoded mirror diode at ff, 125 C
    At ff, 125 C the I_V diode takes only 0.19 V of VSG, and its upper
    device runs at 50 mV of VDS in its linear region while the copies' upper
@@ -273,3 +301,21 @@ Drift of the first-cut core
    differed by 0.4 to 5 % at tt (8 sum-ring and 4 PTAT-ring periods from
    0.6 us after the rings start), and with the equal-drain core by 0.02 to
    0.16 %, so most of the old drift was the core still settling.
+
+Drawn core starts slower than its schematic
+   The extracted core carries 1.64 pF of wiring capacitance, and several
+   small nets came out well above the schematic's estimates (d1 132 fF
+   against 20 fF, kick 89 fF against 5 fF, vc 75 fF against 10 fF). The
+   core alone (core bench) settles in 3.71 us at ss_cold, 125 C on the
+   extracted layout against 2.97 us on the schematic, which is within the
+   4 us limit but leaves little margin.
+
+R2/R1 set on the typical die left one mismatch sample over the limit
+   R2/R1 was first set to 27 with ideal rings, which left 1.89 C at tt with
+   the first-cut ring, and then to 29 to null the curvature of the typical
+   die with that ring (1.01 C at tt). Over the 30 mismatch samples of the
+   trim bench the curvature at -40 C then spread from -1.2 to +2.2 C about
+   a mean of +0.4 C, because a mismatch of the copies moves the effective
+   I_V/I_P, and sample 16 reached 2.83 C against 2.5 C (clean-clone run).
+   One more unit of R2 moves the code by about -0.56 C at -40 C and -0.12 C
+   at 125 C (core diagnostic), so R2 = 30 units centres the samples.

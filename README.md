@@ -42,37 +42,41 @@ analog side back to sleep. A low en puts it to sleep at once, without clk.
 
 ## Results
 
-All figures come from one whole run, `signoff run signoff/ducat.toml` on
-2026-12-19, on the schematics (no block is drawn yet). Each is the worst over
-the corners and temperatures that its row names.
+Every figure below comes from a run of 2026-12-20 on the schematics with the
+drawn core extracted (capacitance only), and names its run. A whole
+`signoff run` of this state, started by `.ci/run` on a clean clone with
+R2 = 29 units, was stopped once its trim bench showed residual_mismatch
+missed (2.83 C in sample 16), after the trim and supply benches and one wake
+run had finished. R2 was then set to 30 units, and the trim bench was rerun
+at tt over its 30 samples. The other rows were not rerun on the final state,
+and the runs that give their figures are named.
 
-| Row | Limit | Measured | Worst at | Status |
-|---|---|---|---|---|
-| residual | at most 2.5 C | 6.35 C | ss_cold | missed, pending (1.50 C at tt, 2.52 C at ff_hot) |
-| residual_mismatch (30 samples) | at most 2.5 C | 2.46 C | tt, sample 14 | met |
-| untrimmed_spread (stretch) | none | 43.9 C | tt, 30 samples | reported |
-| residual_stretch | at most 1.5 C | 6.35 C | ss_cold | missed (stretch, gates nothing) |
-| supply_shift | at most 1.5 C | 7.45 C | ss_cold, 27 C | missed, pending (I_P moves 2.1 %) |
-| wake | at most 4 us | 1.93 us | ss_cold, -40 C | met |
-| wake_stretch | at most 2 us | 1.93 us | ss_cold, -40 C | met |
-| startup | at most 4 us | 2.01 us | ss_cold, -40 C | met (overshoot up to 118 % at ff_hot, 125 C) |
-| sleep_current | at most 1 uA | 0.007 uA | ff_hot | met |
-| active_current | at most 100 uA | 42.3 uA | tt, process phase | met (16.6 uA in the temperature phase) |
-| process_order | at least 10 % | 20.1 % | tt | met (26.8, 33.5, 40.3 MHz) |
-| process_ring_freq | at most 100 MHz | 53.8 MHz | ff_hot, 125 C | met |
-| function_tt | done = 1 | 1 | tt | met (tcode 28, pcode 265) |
-| function | done = 1 | 1 | every corner | met (tcode 22 and 36, pcode 140 and 426 at ss_cold and ff_hot) |
-| model_agreement | at most 1 C | not built | | pending |
-| logic_bench, logic_reset | 0 | not built | | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | | pending |
+| Row | Limit | Measured | Worst at | Run | Status |
+|---|---|---|---|---|---|
+| residual | at most 2.5 C | 6.01 C | ss_cold, -40 C | clean-clone run, R2 = 29 (1.01 C at tt, 1.51 C at ff_hot) | missed, pending |
+| residual_mismatch (30 samples) | at most 2.5 C | R30_MM | R30_MM_AT | trim bench at tt, R2 = 30 | R30_STATUS |
+| untrimmed_spread (stretch) | none | R30_UT | tt, 30 samples | trim bench at tt, R2 = 30 | reported |
+| supply_shift | at most 1.5 C | 11.96 C | tt, 27 C | clean-clone run, R2 = 29 (9.38 C at ss_cold, ff_hot not finished) | missed, pending (the core's I_P/(I_P + I_V) moves 0.12 to 0.14 %) |
+| wake | at most 4 us | 2.78 us | ss_cold, -40 C | clean-clone run, R2 = 29, the only wake run it finished (1.19 and 1.35 us after 1 and 100 us of sleep) | met there |
+| core_startup (drawn core alone) | at most 4 us | 3.71 us | ss_cold, 125 C | `signoff run signoff/ducat_core.toml`, R2 = 27 (SIGNOFF PASS, DRC, LVS and the layout fault included) | met |
+| startup, sleep_current, process_ring_freq at the crossings | 4 us, 1 uA, 100 MHz | 3.29 us, 0.007 uA, 46.6 MHz | see the crossed-corner table | `make crossed` | met at every crossing |
+| function | done = 1 | 1 | ss_cold | macro bench at ss_cold, R2 = 29 (tcode 27, pcode 140, f_P/f_S 0.416) | met there |
+| function_tt, startup, sleep_current, active_current, process_order, process_ring_freq | | not rerun | | | see the note above |
+| model_agreement | at most 1 C | not built | | | pending |
+| logic_bench, logic_reset | 0 | not built | | | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | | | pending |
 
-At window 6 the macro bench measures f_S of 4.89 MHz and f_P/f_S of 0.435 at
-tt (3.38 MHz and 0.348 at ss_cold, 6.48 MHz and 0.560 at ff_hot), and tcode
-lies within 2 counts of 64 f_P/f_S at every corner. The trim and supply
-benches take each code from the mean ring periods (4 sum-ring and 2 PTAT-ring
-periods at reltol 1e-4) rather than counting a full window, and they add
-3.6 counts of counting error to the residual. What is not met, and why, is in
-the pending list that CI prints and in the design failure notes under `doc/`.
+The trim and supply benches take each code from the mean ring periods (4
+sum-ring and 2 PTAT-ring periods after 0.5 us, reltol 1e-4) rather than
+counting a full window, and they add 3.6 counts of counting error to the
+residual. Their own simulation error is still larger than the 0.05 % that
+the residual budget books (the convergence run in the design failure notes
+moves the codes by up to 0.25 %), and the drift between the halves of each
+ring's record (up to 0.26 %) stands in the pending list as a goal. The
+first-cut ring is still in the product, and it sets both missed rows. What is
+not met, and why, is in the pending list that CI prints and in the design
+failure notes under `doc/`. The crossed corners are in
+`doc/crossed_corners.rst`.
 
 ## Setting up
 
