@@ -53,12 +53,12 @@ and the runs that give their figures are named.
 
 | Row | Limit | Measured | Worst at | Run | Status |
 |---|---|---|---|---|---|
-| residual | at most 2.5 C | 6.01 C | ss_cold, -40 C | clean-clone run, R2 = 29 (1.01 C at tt, 1.51 C at ff_hot) | missed, pending |
-| residual_mismatch (30 samples) | at most 2.5 C | R30_MM | R30_MM_AT | trim bench at tt, R2 = 30 | R30_STATUS |
-| untrimmed_spread (stretch) | none | R30_UT | tt, 30 samples | trim bench at tt, R2 = 30 | reported |
+| residual | at most 2.5 C | 6.01 C | ss_cold, -40 C | clean-clone run, R2 = 29 (1.01 C at tt, 1.51 C at ff_hot; 1.15 C at tt with R2 = 30) | missed, pending |
+| residual_mismatch (30 samples) | at most 2.5 C | 2.18 C | tt, sample 1 | trim bench at tt, R2 = 30 | met |
+| untrimmed_spread (stretch) | none | 40.6 C (worst) | tt, 30 samples | trim bench at tt, R2 = 30, against the typical line of that run (the run printed 45.8 C against the R2 = 29 line) | reported |
 | supply_shift | at most 1.5 C | 11.96 C | tt, 27 C | clean-clone run, R2 = 29 (9.38 C at ss_cold, ff_hot not finished) | missed, pending (the core's I_P/(I_P + I_V) moves 0.12 to 0.14 %) |
 | wake | at most 4 us | 2.78 us | ss_cold, -40 C | clean-clone run, R2 = 29, the only wake run it finished (1.19 and 1.35 us after 1 and 100 us of sleep) | met there |
-| core_startup (drawn core alone) | at most 4 us | 3.71 us | ss_cold, 125 C | `signoff run signoff/ducat_core.toml`, R2 = 27 (SIGNOFF PASS, DRC, LVS and the layout fault included) | met |
+| core_startup (drawn core alone) | at most 4 us | 3.71 us | ss_cold, 125 C | `signoff run signoff/ducat_core.toml`, R2 = 30 (SIGNOFF PASS, with DRC, LVS and the layout fault) | met |
 | startup, sleep_current, process_ring_freq at the crossings | 4 us, 1 uA, 100 MHz | 3.29 us, 0.007 uA, 46.6 MHz | see the crossed-corner table | `make crossed` | met at every crossing |
 | function | done = 1 | 1 | ss_cold | macro bench at ss_cold, R2 = 29 (tcode 27, pcode 140, f_P/f_S 0.416) | met there |
 | function_tt, startup, sleep_current, active_current, process_order, process_ring_freq | | not rerun | | | see the note above |
