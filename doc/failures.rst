@@ -319,3 +319,20 @@ R2/R1 set on the typical die left one mismatch sample over the limit
    I_V/I_P, and sample 16 reached 2.83 C against 2.5 C (clean-clone run).
    One more unit of R2 moves the code by about -0.56 C at -40 C and -0.12 C
    at 125 C (core diagnostic), so R2 = 30 units centres the samples.
+
+Shared measurement script broke ngspice's parser
+   The trim and supply benches first sourced one ngspice script holding the
+   measurement loop. Inside a loop of the calling deck that script's own
+   loops gave "doblock: Internal Error: bad block type" and a double free.
+   Each deck now carries the loop itself.
+
+Negative temperatures read as one expression
+   ``compose point_temps values -40 -20 0`` gave -60 as its first value,
+   because ngspice took "-40 -20" as a subtraction. The values are written in
+   parentheses.
+
+Wake bench ran past its time limit hot
+   The three-wake bench took over ten minutes at 125 C, because the rings
+   ran for several microseconds after each bias-ready and the 8 MHz clock
+   kept the 100 us sleep busy. en now falls 4.5 us after each rise, the
+   clock is gated during the long sleep, and the step is capped at 20 ns.
