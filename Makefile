@@ -49,17 +49,29 @@ extract: layout netlists
 unit:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, because the drawn core's own runs are
+# short and would otherwise wait for the macro's last trim run.
 signoff: netlists rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config -j $(JOBS), log in build/logs/signoff_$$name.log"; \
+	  signoff run $$config -j $(JOBS) > build/logs/signoff_$$name.log 2>&1 & \
+	done; \
+	wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) | tee build/signoff.log; \
-	  verdict=$$(tail -n 1 build/signoff.log); \
+	  cat build/logs/signoff_$$name.log; \
+	  verdict=$$(tail -n 1 build/logs/signoff_$$name.log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "$$config ended with: $$verdict"; exit 1 ;; \
+	    *) echo "$$config ended with: $$verdict"; status=1 ;; \
 	  esac; \
-	done
+	done; \
+	exit $$status
 
 test: unit signoff
 
@@ -73,7 +85,7 @@ trim-nominal: netlists
 # trim bench at refine 1 and 2 (tolerance and step halved, settling and
 # period counts doubled) at the typical and the slow cold corner
 convergence: netlists
-	signoff sim signoff/ducat.toml trim --corner tt,ss_cold --samples 0 --at refine=1,2 -j $(JOBS) --out build/convergence
+	signoff sim signoff/ducat.toml trim --corner tt,ss_cold --samples 0 --at refine=1,2 -j $(JOBS) --out build/convergence || echo "a row was missed or a run failed; the comparison below needs all four runs"
 	tclsh benches/convergence.tcl build/convergence
 
 # ring ratio error and core current ratio with the corners' own supplies and

@@ -38,14 +38,6 @@ let sum_last = sum_periods + 1
 let ptat_mid = ptat_periods / 2 + 1
 let ptat_last = ptat_periods + 1
 
-* The tolerance is set by literal values, because an option given through $&
-* is read back as a string after a reset.
-if refine gt 1
-  option reltol=5e-5
-else
-  option reltol=1e-4
-end
-
 let index = 0
 while index lt length(point_temps)
   setplot const
@@ -56,6 +48,13 @@ while index lt length(point_temps)
     reset
   end
   option temp=$&temp_c
+
+  * tolerance again after every reset
+  if refine gt 1
+    option reltol=5e-5 trtol=1
+  else
+    option reltol=1e-4 trtol=1
+  end
 
   * The run length follows the PTAT period, which scales roughly as 1/T,
   * guessed at first and then taken from the last point with 15 % to spare.

@@ -32,14 +32,6 @@ let sum_last = sum_periods + 1
 let ptat_mid = ptat_periods / 2 + 1
 let ptat_last = ptat_periods + 1
 
-* The tolerance is set by literal values, because an option given through $&
-* is read back as a string after a reset.
-if refine gt 1
-  option reltol=5e-5
-else
-  option reltol=1e-4
-end
-
 let index = 0
 while index lt length(point_temps)
   setplot const
@@ -50,6 +42,18 @@ while index lt length(point_temps)
     reset
   end
   option temp=$&temp_c
+
+  * A reset restores the netlist's own tolerance, so the tolerance is set
+  * again for every point, by literal values because an option given through
+  * $& is read back as a string. At the default trtol of 7 the truncation
+  * error moved the codes by 0.23 % against a run at reltol 1e-5 and a 0.5 ns
+  * step, and the halves of a record by up to 0.16 %. At trtol 1 both stay
+  * within 0.02 % at 27 C, for 1.7 times the run time.
+  if refine gt 1
+    option reltol=5e-5 trtol=1
+  else
+    option reltol=1e-4 trtol=1
+  end
 
   * The run length follows the PTAT period, which scales roughly as 1/T,
   * guessed at first and then taken from the last point with 15 % to spare.

@@ -130,7 +130,10 @@ which part of the work will add it.
      - The devices that set the ratio get the area or inversion level that
        matching needs, with pfet_01v8_lvt kept out of weak inversion where
        it sets the ratio.
-     - residual_mismatch over 30 samples and untrimmed_spread (printed)
+     - residual_mismatch over 30 samples and untrimmed_spread (printed),
+       and the mismatch runs of the core and ring diagnostics in the design
+       failure notes, which name the core's I_P as the largest contributor.
+       The spread is not yet brought toward 10 C.
    * - R13
      - Trim and supply benches. Each code came from 2 PTAT-ring and 4
        sum-ring periods at reltol 1e-4, and the code moved by about 5 counts

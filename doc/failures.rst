@@ -296,6 +296,51 @@ Trim bench not yet within its 0.05 % simulation error
    ring the same comparison moved the code by up to 0.13 % and its halves
    differed by up to 0.34 %.
 
+Truncation error of the trim bench
+   Most of the error above was the integrator's truncation error, not the
+   tolerance or the settling. In a scratch run of the trim bench at 27 and
+   28 C (tt, drawn core extracted) the codes at reltol 1e-4 and the default
+   trtol of 7 sat 0.23 % below a run at reltol 1e-5 with a 0.5 ns step.
+   trtol 1 brought them within 0.015 % of it for 1.7 times the Newton
+   iterations, trtol 2 within 0.08 %, a looser reltol with a tighter trtol
+   gave nothing back, and a maximum step of 10 ns changed nothing. The trim
+   and supply benches now run at trtol 1. The convergence run with these
+   settings (``make convergence``) moved the codes by at most 0.040 % at tt
+   and 0.088 % at ss_cold (at -40 C, 0.02 to 0.06 % elsewhere), and the
+   halves of each record differ by up to 0.076 % at tt and 0.090 % at
+   ss_cold, both at 125 C, against 0.019 % and 0.016 % at refine 2. So the
+   benches are within their 0.05 % bound at tt from 0 to 105 C and not at
+   the ends of the range, and the drift goals stay pending.
+
+Supply points ran at the netlist's tolerance
+   ngspice's reset restores the options of the netlist, so every supply
+   point of the supply bench, which changes the supply with alterparam and
+   reset, ran at the sign-off configuration's reltol of 1e-3 and the default
+   trtol instead of the bench's own settings. Its halves differed by 0.4 to
+   1.1 % and the code shift at tt read 12.0 C. The benches now set the
+   tolerance again after every reset. With that the supply bench gives
+   8.8 C at tt, 8.1 C at ss_cold and 9.0 C at ff_hot (signoff sim of the
+   supply bench at the three corners, drawn core extracted), with at most
+   0.098 % between the halves.
+
+Untrimmed spread set by the core's pair offset
+   The untrimmed error of the trim bench over its 30 samples reaches about
+   40 C against the 10 C peak to peak that the plan aims at. Mismatch runs
+   of the diagnostics at tt (8 samples, seed 1, schematics) split it. With
+   ideal rings the core alone (``core_ratio``, run with ``--schematic``
+   because it reads a device by name) spreads I_P/(I_P + I_V) by 2.9 %
+   (one sigma), which is 61 codes or about 10 C at 25 C. I_P spreads by
+   4.1 % and I_V by 3.3 %. One ring with an ideal 1 uA (``ring_point``)
+   spreads its frequency by 1.5 %, so the two rings give about 2.1 %. The
+   largest contributor is therefore the core's I_P. By the kit's mismatch
+   coefficients its input-referred pair offset comes mostly from the
+   self-cascoded pfet_01v8_lvt mirror (10/4 lower devices in weak
+   inversion, an estimated 1.7 mV of threshold spread each, against about
+   0.7 mV for a pair unit). Four times the mirror's area would halve the
+   mirror's part, but the mirror loads pg, which sets the core's start-up
+   time and loop stability, so it is left for the next pass on the core. Swapping the rings' currents at half
+   window cancels only the ring part, and doubles the trim bench's cost.
+
 Drift of the first-cut core
    With the first-cut core and ring the halves of each ring's record
    differed by 0.4 to 5 % at tt (8 sum-ring and 4 PTAT-ring periods from

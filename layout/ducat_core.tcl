@@ -434,17 +434,17 @@ proc label_port {net} {
 # into equal fingers for interdigitation; LVS merges them back.
 set table {
     MPDA  pfet_01v8_lvt 4 10 2 {pdx pg VDDA VDDA}
-    MPDB  pfet_01v8_lvt 0.5 80 8 {pg pg pdx VDDA}
+    MPDB  pfet_01v8_lvt 0.5 80 2 {pg pg pdx VDDA}
     MP1A  pfet_01v8_lvt 4 10 2 {p1x pg VDDA VDDA}
-    MP1B  pfet_01v8_lvt 0.5 80 8 {d1 pg p1x VDDA}
+    MP1B  pfet_01v8_lvt 0.5 80 2 {d1 pg p1x VDDA}
     MP2A  pfet_01v8_lvt 4 10 2 {p2x pg VDDA VDDA}
-    MP2B  pfet_01v8_lvt 0.5 80 8 {ng pg p2x VDDA}
+    MP2B  pfet_01v8_lvt 0.5 80 2 {ng pg p2x VDDA}
     MOP1A pfet_01v8_lvt 4 10 2 {mop1x pg VDDA VDDA}
-    MOP1B pfet_01v8_lvt 0.5 80 8 {mop1c pg mop1x VDDA}
+    MOP1B pfet_01v8_lvt 0.5 80 2 {mop1c pg mop1x VDDA}
     MOP2A pfet_01v8_lvt 4 10 2 {mop2x pg VDDA VDDA}
-    MOP2B pfet_01v8_lvt 0.5 80 8 {mop2c pg mop2x VDDA}
+    MOP2B pfet_01v8_lvt 0.5 80 2 {mop2c pg mop2x VDDA}
     MOP3A pfet_01v8_lvt 4 10 2 {mop3x pg VDDA VDDA}
-    MOP3B pfet_01v8_lvt 0.5 80 8 {mop3c pg mop3x VDDA}
+    MOP3B pfet_01v8_lvt 0.5 80 2 {mop3c pg mop3x VDDA}
     MPVA  pfet_01v8_lvt 4 5 1 {pvx pv VDDA VDDA}
     MPVB  pfet_01v8_lvt 0.5 14 2 {pv pv pvx VDDA}
     MOV2A pfet_01v8_lvt 4 5 1 {mov2x pv VDDA VDDA}
@@ -453,10 +453,10 @@ set table {
     MOV4B pfet_01v8_lvt 0.5 3.5 1 {mov4c pv mov4x VDDA}
     MB2A  pfet_01v8_lvt 4 2.5 1 {b2x pg VDDA VDDA}
     MB2B  pfet_01v8_lvt 0.5 20 2 {nb pg b2x VDDA}
-    MCP1  pfet_01v8_lvt 0.5 32 4 {ip_ring vf mop1c VDDA}
-    MCP2  pfet_01v8_lvt 0.5 32 4 {is_ring vf mop2c VDDA}
-    MCP3  pfet_01v8_lvt 0.5 32 4 {ip_cmp vf mop3c VDDA}
-    MCV2  pfet_01v8_lvt 0.5 32 4 {is_ring vc mov2c VDDA}
+    MCP1  pfet_01v8_lvt 0.5 32 2 {ip_ring vf mop1c VDDA}
+    MCP2  pfet_01v8_lvt 0.5 32 2 {is_ring vf mop2c VDDA}
+    MCP3  pfet_01v8_lvt 0.5 32 2 {ip_cmp vf mop3c VDDA}
+    MCV2  pfet_01v8_lvt 0.5 32 2 {is_ring vc mov2c VDDA}
     MCV4  pfet_01v8_lvt 0.5 8 1 {iv_cmp vc mov4c VDDA}
     MB1   pfet_01v8_lvt 16 0.42 1 {vc vc VDDA VDDA}
     MS1A  pfet_01v8 8 0.42 1 {s1x0 VSS VDDA VDDA}
@@ -508,6 +508,9 @@ set caps {
 
 # MOS rows, bottom to top: name, options, units {device fingers ?d for a dummy?}.
 # Option ring puts the row inside the pair guard ring, caps places the capacitors beside it.
+# The cascode halves of the mirror and the output cascodes set no ratio, so they are drawn
+# as two wide fingers each and not interleaved. Every finger is a device of its own in the
+# extracted netlist, and 44 fewer of them cut a trim run at tt by about 16 %.
 set rows {
     pair {ring caps} {
         {MNA 1 d} {MN1 1} {MN2 1} {MNA 1} {MNA 1} {MN2 1} {MN1 1} {MNA 1 d}
@@ -524,18 +527,14 @@ set rows {
         {MOP3A 1} {MOP2A 1} {MOP1A 1} {MP2A 1} {MP1A 1} {MPDA 1} {MPDA 1 d}
     }
     mirror_cascode {} {
-        {MPDB 2 d} {MPDB 2} {MP1B 2} {MP2B 2} {MOP1B 2} {MOP2B 2} {MOP3B 2}
-        {MOP3B 2} {MOP2B 2} {MOP1B 2} {MP2B 2} {MP1B 2} {MPDB 2}
-        {MPDB 2} {MP1B 2} {MP2B 2} {MOP1B 2} {MOP2B 2} {MOP3B 2}
-        {MOP3B 2} {MOP2B 2} {MOP1B 2} {MP2B 2} {MP1B 2} {MPDB 2} {MPDB 2 d}
+        {MPDB 1 d} {MPDB 2} {MP1B 2} {MP2B 2} {MOP1B 2} {MOP2B 2} {MOP3B 2} {MPDB 1 d}
     }
     replica_mirror {} {
         {MPVA 1 d} {MPVA 1} {MOV2A 1} {MPVA 1 d} {MOV4A 1} {MB2A 1}
         {MPVB 1 d} {MPVB 1} {MOV2B 1} {MOV2B 1} {MPVB 1} {MPVB 1 d} {MOV4B 1} {MB2B 2} {MB1 1}
     }
     cascode {} {
-        {MCP1 1 d} {MCP1 1} {MCP2 1} {MCP3 1} {MCV2 1} {MCV2 1} {MCP3 1} {MCP2 1} {MCP1 1}
-        {MCP1 1} {MCP2 1} {MCP3 1} {MCV2 1} {MCV2 1} {MCP3 1} {MCP2 1} {MCP1 1} {MCP1 1 d}
+        {MCP1 1 d} {MCP1 2} {MCP2 2} {MCP3 2} {MCV2 2} {MCP1 1 d}
         {MCV4 1} {MS1A 1} {MS1B 1} {MS1C 1} {MS1D 1}
     }
 }
