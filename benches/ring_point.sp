@@ -27,7 +27,6 @@ set num_threads=1
 save out vsup i(Vring)
 
 * numerical settings
-let reltol_set = 5e-5 / refine
 let periods = 8 * refine
 let max_step = 2.5n / refine
 
@@ -39,7 +38,12 @@ foreach current 1 2
   setplot const
   alterparam ibias_ua=$current
   reset
-  option reltol=$&const.reltol_set
+  * literal tolerance after every reset, with trtol 1 as in the trim bench
+  if refine gt 1
+    option reltol=2.5e-5 trtol=1
+  else
+    option reltol=5e-5 trtol=1
+  end
   let first = 3
   let middle = 3 + periods / 2
   let last = 3 + periods

@@ -1,8 +1,7 @@
 Ducat ring ratio: frequency against ideal bias currents over supply and temperature
 
 * e = f(1 uA)/f(2 uA)/0.5 - 1 in percent, one ring run in turn from ideal currents.
-* refine=2 halves the tolerance and the step and doubles the timed periods, which
-* is how these settings were checked.
+* refine=2 halves the tolerance and the step and doubles the timed periods.
 .param refine=1 ibias_ua=1
 .csparam refine={refine}
 
@@ -29,7 +28,6 @@ set num_threads=1
 save out vsup i(Vring)
 
 * numerical settings
-let reltol_set = 5e-5 / refine
 let periods = 8 * refine
 let max_step = 2.5n / refine
 
@@ -58,7 +56,12 @@ foreach point -40 -20 0 25 45 65 85 105 125 1.62 1.71 1.8 1.89 1.98
     alterparam ibias_ua=$current
     reset
     option temp=$&const.temp_c
-    option reltol=$&const.reltol_set
+    * literal tolerance after every reset, with trtol 1 as in the trim bench
+    if refine gt 1
+      option reltol=2.5e-5 trtol=1
+    else
+      option reltol=5e-5 trtol=1
+    end
     let first = 3
     let middle = 3 + periods / 2
     let last = 3 + periods

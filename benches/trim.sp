@@ -44,8 +44,7 @@ while index lt length(point_temps)
   option temp=$&temp_c
 
   * A reset restores the netlist's own tolerance, so the tolerance is set
-  * again for every point, by literal values because an option given through
-  * $& is read back as a string. At the default trtol of 7 the truncation
+  * again for every point. At the default trtol of 7 the truncation
   * error moved the codes by 0.23 % against a run at reltol 1e-5 and a 0.5 ns
   * step, and the halves of a record by up to 0.16 %. At trtol 1 both stay
   * within 0.02 % at 27 C, for 1.7 times the run time.

@@ -323,6 +323,32 @@ Supply points ran at the netlist's tolerance
    supply bench at the three corners, drawn core extracted), with at most
    0.098 % between the halves.
 
+Ring diagnostics at the default trtol
+   The ring diagnostics (``ring_ratio`` and ``ring_point``) ran at reltol
+   5e-5 but at ngspice's default trtol of 7, so they carried the same
+   truncation error as the trim bench. At tt with the first-cut ring, e at
+   1 and 2 uA read 0.57 % that way and 0.75 % at trtol 1 (``ring_point``;
+   at reltol 1e-3 it read -0.94 %). The e figures of the ring entries
+   above, for the first-cut ring and both comparator rings, come from the
+   old decks and carry errors of that size. The decks now run at trtol 1.
+   The first-cut ring's diagnostic at tt with them (``signoff sim`` of
+   ``ring_ratio`` at tt) gives an e that moves by 2.66 % over the supply and
+   bends by 0.10 % over temperature, against 2.54 % and 0.42 % from the old
+   deck. The comparator ring of the history, netlisted in a scratch copy
+   and run the same way, gives 0.22 % over the supply and 0.014 % of bend
+   at tt, against 0.19 % and 0.03 %. The other corners were not rerun.
+
+Ring bias settles in three periods when hot
+   At tt, 125 C the PTAT ring's periods after the start were 291.2, 292.3,
+   292.5 and then 292.54 to 292.60 ns (scratch run of the trim bench's
+   circuit, trtol 1), against one period at 27 C and at -40 C. The trim
+   bench's 0.5 us of settling lets it time the second and third periods
+   there, which is the 0.076 % drift at 125 C in the convergence run. With
+   0.9 us of settling the worst drift fell to 0.035 % at tt but stayed at
+   0.066 % at ff_hot, 105 C (signoff sim of the trim bench at tt and
+   ff_hot), for about a fifth more run time, so the settling stays at
+   0.5 us and the drift goals stay pending.
+
 Untrimmed spread set by the core's pair offset
    The untrimmed error of the trim bench over its 30 samples reaches about
    40 C against the 10 C peak to peak that the plan aims at. Mismatch runs
@@ -364,6 +390,17 @@ R2/R1 set on the typical die left one mismatch sample over the limit
    I_V/I_P, and sample 16 reached 2.83 C against 2.5 C (clean-clone run).
    One more unit of R2 moves the code by about -0.56 C at -40 C and -0.12 C
    at 125 C (core diagnostic), so R2 = 30 units centres the samples.
+
+R2 = 30 units no longer centred the samples on the finer bench
+   With the trim bench at trtol 1 (clean-clone CI run of the commit that
+   introduced it, R2 = 30) the typical die read -0.51 C at -40 C and the 30
+   samples -1.93 to +0.25 C there, about a mean of -0.57 C, and sample 15
+   missed residual_mismatch at 2.51 C with the 3.6 counts of counting
+   error. The old bench's truncation error had bent the curve the other
+   way. R2 is back at 29 units, which moves the code by about +0.56 C at
+   -40 C and +0.12 C at 125 C and centres the samples again. As before,
+   the change of unit count also changes the mismatch draws of the
+   instances after R2, so the new samples are other dies.
 
 Shared measurement script broke ngspice's parser
    The trim and supply benches first sourced one ngspice script holding the

@@ -304,7 +304,7 @@ C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=R2_0 W=0.35 L=14 model=res_h
 C {lab_pin.sym} 1200 420 0 0 {name=l217 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1200 480 0 0 {name=l218 sig_type=std_logic lab=r2_1}
 C {lab_pin.sym} 1180 450 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {R2 = 30 units, R2/R1 = 30: centres the curvature of the mismatch samples at tt with the rings included} 1140 495 0 0 0.2 0.2 {}
+T {R2 = 29 units, R2/R1 = 29: centres the curvature of the typical die and the mismatch samples at -40 C, rings included} 1140 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 450 0 0 {name=R2_1 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 420 0 0 {name=l220 sig_type=std_logic lab=r2_1}
 C {lab_pin.sym} 1500 480 0 0 {name=l221 sig_type=std_logic lab=r2_2}
@@ -415,12 +415,8 @@ C {lab_pin.sym} 2100 980 0 0 {name=l902 sig_type=std_logic lab=r2_28}
 C {lab_pin.sym} 2080 950 0 0 {name=l903 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2400 950 0 0 {name=R2_28 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 920 0 0 {name=l904 sig_type=std_logic lab=r2_28}
-C {lab_pin.sym} 2400 980 0 0 {name=l905 sig_type=std_logic lab=r2_29}
+C {lab_pin.sym} 2400 980 0 0 {name=l905 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 950 0 0 {name=l906 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2700 950 0 0 {name=R2_29 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 920 0 0 {name=l907 sig_type=std_logic lab=r2_29}
-C {lab_pin.sym} 2700 980 0 0 {name=l908 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2680 950 0 0 {name=l909 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pnp_05v5.sym} 0 1200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l298 sig_type=std_logic lab=e1}
 C {lab_pin.sym} -20 1200 0 0 {name=l299 sig_type=std_logic lab=VSS}
