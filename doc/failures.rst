@@ -418,3 +418,20 @@ Wake bench ran past its time limit hot
    ran for several microseconds after each bias-ready and the 8 MHz clock
    kept the 100 us sleep busy. en now falls 4.5 us after each rise, the
    clock is gated during the long sleep, and the step is capped at 20 ns.
+
+CI over its 30-minute aim
+   A clean-clone CI run takes 43 minutes on 8 cores (commit 9b21e10,
+   2605 s), against the 30 minutes that the specification aims at, and an
+   earlier run of the previous commits took 63 minutes. By the start and end
+   times of each run folder, the 33 trim runs take 206 of about 280
+   run-minutes, the three macro runs and the three supply runs 25 each and
+   the six wake runs 20. On this machine eight runs at once each take about
+   2.2 times as long as one alone (the process ring bench, 22 s alone and
+   48 s with eight), so the 8 cores give the throughput of about 3.7.
+   Since the 63-minute run, trtol 1 has added about 1.7 times the Newton
+   iterations to each trim and supply point, while two changes cut time:
+   the drawn core's cascodes are drawn as two fingers each, which takes 44
+   devices out of the extracted netlist (16 % off a trim run), and the two
+   sign-off configurations run side by side. Runs start in the order of the
+   locked rows, so the macro runs come last and the last of them runs alone
+   for about five minutes.

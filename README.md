@@ -42,40 +42,54 @@ analog side back to sleep. A low en puts it to sleep at once, without clk.
 
 ## Results
 
-Every figure below comes from a run of 2026-12-20 on the schematics with the
-drawn core extracted (capacitance only), and names its run. A whole
-`signoff run` of this state, started by `.ci/run` on a clean clone with
-R2 = 29 units, was stopped once its trim bench showed residual_mismatch
-missed (2.83 C in sample 16), after the trim and supply benches and one wake
-run had finished. R2 was then set to 30 units, and the trim bench was rerun
-at tt over its 30 samples. The other rows were not rerun on the final state,
-and the runs that give their figures are named.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit
+9b21e10 on 2026-12-20 (8 cores, 2605 s), and is on the schematics with the
+drawn core extracted (capacitance only). The drawn core's own configuration
+passed in the same run (SIGNOFF PASS: DRC, LVS, core_startup and the layout
+fault). The macro's configuration ended SIGNOFF OPEN, with every failing item
+on the pending list.
 
-| Row | Limit | Measured | Worst at | Run | Status |
-|---|---|---|---|---|---|
-| residual | at most 2.5 C | 6.01 C | ss_cold, -40 C | clean-clone run, R2 = 29 (1.01 C at tt, 1.51 C at ff_hot; 1.15 C at tt with R2 = 30) | missed, pending |
-| residual_mismatch (30 samples) | at most 2.5 C | 2.18 C | tt, sample 1 | trim bench at tt, R2 = 30 | met |
-| untrimmed_spread (stretch) | none | 40.6 C (worst) | tt, 30 samples | trim bench at tt, R2 = 30, against the typical line of that run (the run printed 45.8 C against the R2 = 29 line) | reported |
-| supply_shift | at most 1.5 C | 11.96 C | tt, 27 C | clean-clone run, R2 = 29 (9.38 C at ss_cold, ff_hot not finished) | missed, pending (the core's I_P/(I_P + I_V) moves 0.12 to 0.14 %) |
-| wake | at most 4 us | 2.78 us | ss_cold, -40 C | clean-clone run, R2 = 29, the only wake run it finished (1.19 and 1.35 us after 1 and 100 us of sleep) | met there |
-| core_startup (drawn core alone) | at most 4 us | 3.71 us | ss_cold, 125 C | `signoff run signoff/ducat_core.toml`, R2 = 30 (SIGNOFF PASS, with DRC, LVS and the layout fault) | met |
-| startup, sleep_current, process_ring_freq at the crossings | 4 us, 1 uA, 100 MHz | 3.29 us, 0.007 uA, 46.6 MHz | see the crossed-corner table | `make crossed` | met at every crossing |
-| function | done = 1 | 1 | ss_cold | macro bench at ss_cold, R2 = 29 (tcode 27, pcode 140, f_P/f_S 0.416) | met there |
-| function_tt, startup, sleep_current, active_current, process_order, process_ring_freq | | not rerun | | | see the note above |
-| model_agreement | at most 1 C | not built | | | pending |
-| logic_bench, logic_reset | 0 | not built | | | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | | | pending |
+| Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status |
+|---|---|---|---|---|
+| residual | at most 2.5 C | 0.90 / 5.64 / 1.46 C | ss_cold, -40 C | missed, pending |
+| residual_mismatch (30 samples) | at most 2.5 C | 0.71 to 2.14 C | tt, sample 22 | met |
+| untrimmed_spread (stretch) | reported | 3.1 to 28.5 C against the typical line, 49 C peak to peak at 25 C | tt, 30 samples | reported |
+| supply_shift | at most 1.5 C | 8.60 / 7.95 / 9.15 C | ff_hot, 27 C | missed, pending |
+| wake | at most 4 us | 1.07 / 2.91 / 0.68 us at -40 C, 0.72 / 1.11 / 0.52 us at 125 C | ss_cold, -40 C | met |
+| wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C |
+| startup | at most 4 us | 1.62 / 3.16 / 1.04 us at -40 C, 1.16 / 1.41 / 1.40 us at 125 C | ss_cold, -40 C | met |
+| core_startup (drawn core alone) | at most 4 us | 3.63 us worst | ss_cold, 125 C | met |
+| sleep_current | at most 1 uA | 0.0071 uA (ff_hot only) | ff_hot | met |
+| active_current | at most 100 uA | 44.7 uA (tt only) | tt | met |
+| process_order | at least 10 % | 20.1 % (tt only) | tt | met |
+| process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met |
+| function_tt, function | done = 1 | 1 / 1 / 1 (tcode 33 / 27 / 42, pcode 265 / 140 / 426) | | met |
+| model_agreement | at most 1 C | not built | | pending |
+| logic_bench, logic_reset | 0 | not built | | pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | | pending |
+
+The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
+0.12 / 0.14 / 0.10 % over 1.62 to 1.98 V and I_P alone 0.37 / 0.42 / 0.34 %,
+so nearly all of the supply shift comes from the rings. The first-cut ring
+is still in the product. It sets both missed rows, and the design failure
+notes hold the three ring attempts and the ring diagnostic.
 
 The trim and supply benches take each code from the mean ring periods (4
-sum-ring and 2 PTAT-ring periods after 0.5 us, reltol 1e-4) rather than
-counting a full window, and they add 3.6 counts of counting error to the
-residual. Their own simulation error is still larger than the 0.05 % that
-the residual budget books (the convergence run in the design failure notes
-moves the codes by up to 0.25 %), and the drift between the halves of each
-ring's record (up to 0.26 %) stands in the pending list as a goal. The
-first-cut ring is still in the product, and it sets both missed rows. What is
-not met, and why, is in the pending list that CI prints and in the design
-failure notes under `doc/`. The crossed corners are in
+sum-ring and 2 PTAT-ring periods after 0.5 us, reltol 1e-4 and trtol 1)
+rather than counting a full window, and they add 3.6 counts of counting
+error to the residual. The convergence run in the design failure notes
+moves the codes by at most 0.040 % at tt and 0.088 % at ss_cold. The drift
+between the two halves of each ring's record is held to 0.05 % by two goals
+of the sign-off configuration. In this run it reached 0.043 / 0.043 /
+0.137 % on the trim bench at the three corners, up to 0.126 % over the
+mismatch samples, and 0.031 / 0.053 / 0.092 % on the supply bench, so both
+goals stand in the pending list.
+
+CI took 43 minutes on 8 cores, against an aim of 30. Three quarters of it
+is the 33 trim runs. On this machine eight simultaneous runs each take about
+2.2 times as long as one run alone, so its 8 cores give the throughput of
+about 3.7. What is not met, and why, is in the pending list that CI prints
+and in the design failure notes under `doc/`. The crossed corners are in
 `doc/crossed_corners.rst`.
 
 ## Setting up
