@@ -50,7 +50,7 @@ unit:
 	tclsh tests/all.tcl
 
 # The configurations run side by side, because the drawn core's own runs are
-# short and would otherwise wait for the macro's last trim run.
+# short and would otherwise wait until the macro's configuration has finished.
 signoff: netlists rtl layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build/logs

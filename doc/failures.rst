@@ -318,10 +318,10 @@ Supply points ran at the netlist's tolerance
    reset, ran at the sign-off configuration's reltol of 1e-3 and the default
    trtol instead of the bench's own settings. Its halves differed by 0.4 to
    1.1 % and the code shift at tt read 12.0 C. The benches now set the
-   tolerance again after every reset. With that the supply bench gives
-   8.8 C at tt, 8.1 C at ss_cold and 9.0 C at ff_hot (signoff sim of the
-   supply bench at the three corners, drawn core extracted), with at most
-   0.098 % between the halves.
+   tolerance again after every reset. With that the supply bench gave
+   8.8 C at tt, 8.1 C at ss_cold and 9.0 C at ff_hot with R2 = 30 units
+   (signoff sim of the supply bench at the three corners, drawn core
+   extracted), with at most 0.098 % between the halves.
 
 Ring diagnostics at the default trtol
    The ring diagnostics (``ring_ratio`` and ``ring_point``) ran at reltol
@@ -350,8 +350,10 @@ Ring bias settles in three periods when hot
    0.5 us and the drift goals stay pending.
 
 Untrimmed spread set by the core's pair offset
-   The untrimmed error of the trim bench over its 30 samples reaches about
-   40 C against the 10 C peak to peak that the plan aims at. Mismatch runs
+   Over the trim bench's 30 samples the codes at 25 C spread by 49 C peak
+   to peak, and the untrimmed error against the typical line reaches
+   28.5 C (clean-clone run of 9b21e10), against the 10 C peak to peak that
+   the plan aims at. Mismatch runs
    of the diagnostics at tt (8 samples, seed 1, schematics) split it. With
    ideal rings the core alone (``core_ratio``, run with ``--schematic``
    because it reads a device by name) spreads I_P/(I_P + I_V) by 2.9 %
@@ -364,8 +366,9 @@ Untrimmed spread set by the core's pair offset
    inversion, an estimated 1.7 mV of threshold spread each, against about
    0.7 mV for a pair unit). Four times the mirror's area would halve the
    mirror's part, but the mirror loads pg, which sets the core's start-up
-   time and loop stability, so it is left for the next pass on the core. Swapping the rings' currents at half
-   window cancels only the ring part, and doubles the trim bench's cost.
+   time and loop stability, so it is left for the next pass on the core.
+   Swapping the rings' currents at half window cancels only the ring part,
+   and doubles the trim bench's cost.
 
 Drift of the first-cut core
    With the first-cut core and ring the halves of each ring's record
