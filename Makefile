@@ -12,12 +12,14 @@ VVP := build/rtl/ducat_seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all main netlists rtl layout layout-picture extract unit signoff test trim-nominal convergence ring-ratio core-ratio crossed clean
+.PHONY: all main netlists rtl layout layout-picture extract unit signoff test trim-nominal convergence ring-ratio core-ratio noise crossed plots flow clean
 
 all: main
 
 # one conversion of the whole macro at the typical corner
-main: netlists rtl
+main: netlists rtl layout
+	@echo "== one conversion of the whole macro on transistors at tt (1.8 V, 27 C), window 6"
+	@echo "== ngspice prints nothing until it ends, in about four minutes on one core"
 	signoff sim signoff/ducat.toml macro --corner tt
 
 netlists: $(NETLISTS)
@@ -76,7 +78,7 @@ signoff: netlists rtl layout
 test: unit signoff
 
 # the typical die's transfer line, which the untrimmed error is taken against
-trim-nominal: netlists
+trim-nominal: netlists layout
 	signoff sim signoff/ducat.toml trim --corner tt --samples 0 --out build/nominal || true
 	tclsh benches/trim_nominal.tcl build/nominal/spec/trim/tt/run.log
 
@@ -84,22 +86,37 @@ trim-nominal: netlists
 
 # trim bench at refine 1 and 2 (tolerance and step halved, settling and
 # period counts doubled) at the typical and the slow cold corner
-convergence: netlists
+convergence: netlists layout
 	signoff sim signoff/ducat.toml trim --corner tt,ss_cold --samples 0 --at refine=1,2 -j $(JOBS) --out build/convergence || echo "a row was missed or a run failed; the comparison below needs all four runs"
 	tclsh benches/convergence.tcl build/convergence
 
 # ring ratio error and core current ratio with the corners' own supplies and
 # temperatures, at the three locked corners
-ring-ratio: netlists
+ring-ratio: netlists layout
 	signoff sim benches/diagnostics.toml ring_ratio --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/ring_ratio
 
-core-ratio: netlists
+core-ratio: netlists layout
 	signoff sim benches/diagnostics.toml core_ratio --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/core_ratio
+
+# the code noise estimate from .noise at the three corners
+noise: netlists layout
+	signoff sim benches/diagnostics.toml noise --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/noise
 
 # each block's shortest bench at the crossed corners
 CROSSED := ss_cold_nominal,ss_hot,ff_cold,ff_hot_low_supply,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ss_low_rc,ff_high_rc
-crossed: netlists rtl
+crossed: netlists rtl layout
 	signoff sim benches/diagnostics.toml startup sleep procring ring_point wake --corner $(CROSSED) -j $(JOBS) --out build/crossed
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
+
+# datasheet curves from a whole run's logs; RUN_NAME names that run on each plot
+RUN ?= build/signoff/ducat/spec
+plots:
+	@test -n "$(RUN_NAME)" || { echo "say which run the plots come from: make plots RUN_NAME='...'"; exit 1; }
+	tclsh doc/plots/data.tcl $(RUN) build/plots
+	python3 doc/plots/plot.py build/plots "$(RUN_NAME)"
 
 clean:
 	rm -rf build spec

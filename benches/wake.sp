@@ -20,7 +20,7 @@ Ven en_src 0 PWL(0 0 {t_en_rise} 0 {t_en_rise+1n} {vdd} {t_fall1} {vdd} {t_fall1
 + {t_rise3} 0 {t_rise3+1n} {vdd})
 
 .control
-save en xmacro.bias_ready xmacro.sleep vsup
+save en xmacro.bias_ready xmacro.sleep xmacro.xana.vdda vsup
 * The step is capped at 20 ns rather than at one print step, because the
 * sleep is quiet.
 tran 2n 118u 0 20n
@@ -60,6 +60,9 @@ end
 if long_sleep_us gt ready_us
   let ready_us = long_sleep_us
 end
+* waveform for the datasheet's wake plot
+wrdata wake_wave.txt v(en) v(xmacro.sleep) v(xmacro.xana.vdda) v(xmacro.bias_ready)
+
 print first_us short_sleep_us long_sleep_us sleep_release_us ready_us
 .endc
 .end
