@@ -73,6 +73,8 @@ signoff: netlists rtl layout
 	    *) echo "$$config ended with: $$verdict"; status=1 ;; \
 	  esac; \
 	done; \
+	echo "== ring record drift (read from the run's logs, because goals see only row figures)"; \
+	tclsh benches/drift.tcl build/signoff/ducat/spec || status=1; \
 	exit $$status
 
 test: unit signoff

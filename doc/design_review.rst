@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in
-it and read only the specification and the plan. They worked concrete cases by
-hand, and every finding below changed the plan. No requirement was eased. The
-last column names the row, bench or test that covers each finding, or says
-which part of the work will add it.
+it and read only the specification and the plan. They worked concrete cases
+through the plan, and every finding below changed it. No requirement was
+eased. The last column names the row, bench or test that covers each finding,
+and says where that row is still unmet.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,8 @@ which part of the work will add it.
      - serious
      - The planted logic fault is a bias-ready time-out counted on the sum ring,
        which hangs the sequencer on a dead core.
-     - pending: the [[fault]] on logic_bench comes with the logic bench
+     - the planted fault tests/faults/bias_timeout_on_sum_ring.patch,
+       caught by logic_bench in its dead-core case
    * - R6
      - Rings stopped when the clk domain saw the window close, before the PTAT
        gate closed, so the sequencer waited for a gate that could not fall or
@@ -65,8 +66,9 @@ which part of the work will add it.
      - serious
      - The PTAT gate is synchronised back into clk, the rings stop only after
        both gates have closed, and the time-out is 2^(W+3) + 64 clk periods.
-     - macro bench at window 6 (function_tt, function). The logic bench cases
-       at windows 4 and 12 are pending with the logic bench.
+     - macro bench at window 6 (function_tt, function), and logic_bench at
+       windows 4 and 12 with the slowest and fastest rings and a dead PTAT
+       or sum ring (time-out at 2^(W+3) + 64 clk periods)
    * - R7
      - The sum-ring bias tied to ip_ring inside ducat_analog never reached the
        model figure, because the model's transistor reference ran the core and
@@ -74,15 +76,18 @@ which part of the work will add it.
      - moderate
      - The transistor side of model_agreement runs ducat_analog with the
        temperature rings on.
-     - pending: the [[fault]] on model_agreement comes with the model
+     - model_agreement at every corner, and the planted fault
+       tests/faults/sum_ring_miswire.patch, which moves error_c to about
+       320 C
    * - R8
      - en falls during the temperature phase and clk stops 100 ns later. The
        synchroniser never sees the fall and the macro stays powered.
      - moderate
      - A low en asserts sleep and clears the conversion state asynchronously.
        Its release still passes the synchroniser.
-     - macro bench sleep check at the end of a conversion. The logic bench
-       case that stops clk after en falls is pending with the logic bench.
+     - macro bench sleep check at the end of a conversion, and the
+       logic_bench cases that drop en in each phase and stop clk 100 ns after
+       en falls
    * - R9
      - Counting 4096 sum periods on transistors at nine temperatures takes 18
        to 46 minutes a run, and shorter windows are too coarse.
@@ -93,8 +98,10 @@ which part of the work will add it.
        each ring. The benches use 4 sum-ring and 2 PTAT-ring periods, because
        ring periods need reltol 1e-4 and 32 periods there made one trim run
        take about 25 minutes.
-     - residual, residual_mismatch and supply_shift, and the CI time that
-       .ci/run prints (26 minutes on 8 cores)
+     - residual, residual_mismatch and supply_shift, model_agreement (the
+       model counts the full window at W = 12 against the transistors' code),
+       and the CI time that .ci/run prints (48 minutes on 8 cores,
+       against the 30-minute aim)
    * - R10
      - Supply bench at every corner, 27 C. The code moves 6.9 to 7.5 C
        against 1.5 C, and with ideal currents the ring ratio error
@@ -141,11 +148,15 @@ which part of the work will add it.
      - serious
      - Settling, period count, tolerance and step are chosen by a recorded
        convergence run so that the code's simulation error stays within
-       0.05 %, and both benches fail a run whose successive periods still
-       drift beyond that.
+       0.05 %, and a run whose successive periods still drift beyond that
+       is not taken as settled. The benches print that drift rather than
+       stop, so that the residual rows are still measured, and the drift is
+       judged after the run.
      - the convergence run (``make convergence``) in the design failure
-       notes, and the drift goals on the trim and supply benches
-       (worst_drift_pct, pending while it exceeds 0.05 %)
+       notes, and the drift of the trim and supply benches
+       (worst_drift_pct), which signoff's goals cannot read in this
+       configuration and benches/drift.tcl prints after every whole run.
+       Pending while it exceeds 0.05 % (0.137 % in the last run).
    * - R14
      - Wake at ss_cold, -40 C, for any conversion after the first of a
        burst. After 1 us of sleep the start-up node kept up to 0.6 V and

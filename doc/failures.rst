@@ -438,3 +438,53 @@ CI over its 30-minute aim
    sign-off configurations run side by side. Runs start in the order of the
    locked rows, so the macro runs come last and the last of them runs alone
    for about five minutes.
+
+Logic bench judged the previous conversion
+   The first version of the sequencer's bench waited for ``ready`` to be
+   high after raising ``en``. ready stays high from the previous conversion
+   until the synchronised edge clears it, so the bench judged a conversion
+   that had not started and saw no ring edges. The bench now waits for a new
+   rising edge of ready or error after each en edge. A bench that checked
+   only the total conversion time also missed a settle counter one period
+   short on a hand-edited copy of the sequencer, so each phase (en to sleep
+   falling, bias-ready to tring_en) is now timed on its own.
+
+Model bench ring runs repeated at double length
+   The first ring runs of the model bench guessed too few periods and every
+   one ran again at twice the length, 3.5 minutes in all at tt. The run
+   length now starts from 700 ns a period at 1 uA and scales from the
+   previous point with 15 % to spare. The process ring ran at a 50 ps step
+   (53 s for five points) and now runs at 100 ps over eight periods, about
+   20 s.
+
+Model ring law proportional to current
+   A ring law f = k I would leave the model's code off by the ring's ratio
+   error, a few tenths of a percent or about 1 C, against the 1 C that
+   model_agreement allows. The ring law is a power of the current with its
+   exponent and factor fitted where the rings run at each corner (the
+   core's own currents at -40, 25, 27, 105 and 125 C and at three supplies), and the
+   model then agrees within 0.04 / 0.02 / 0.20 C at tt / ss_cold / ff_hot
+   (model bench, schematic with the extracted core).
+
+Flow test inputs left out of the repository
+   The first clean-clone run of the new benches stopped at the unit tests,
+   because the flow's test inputs end in .log and the repository ignored
+   every .log file. tests/cases is now excepted from that pattern.
+
+Noise deck lost its values between analyses
+   In the code noise deck, values assigned to the const plot with
+   ``let const.name`` from another plot were refused ("vector is not
+   available") unless the vector already existed there. Each value is now
+   made in the const plot before the first analysis, as the trim bench does.
+
+Drift goals never measured
+   The two [[goal]] entries bound trim.worst_drift_pct and
+   supply.worst_drift_pct, figures that the benches print but that are no
+   row's figure. In a configuration of kind models signoff's goals see only
+   the rows' figures, so each goal ended as an error ("this run measured no
+   figure") in every run since they were added, and the drift figures given
+   for them came from the runs' logs. The goals stay, in the pending list
+   with a reason that says so, and benches/drift.tcl, run by make test after
+   signoff, reads the worst drift of every trim and supply run from its log
+   and prints it against the bound (clean-clone run of 36626a3: 0.137 % on
+   the trim bench and 0.092 % on the supply bench, both at ff_hot).

@@ -16,7 +16,7 @@ if len(sys.argv) != 3:
     sys.exit("usage: python3 doc/plots/plot.py CSV_FOLDER RUN_NAME")
 folder, run_name = sys.argv[1], sys.argv[2]
 doc = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-corners = [("tt", "tt, 1.8 V"), ("ss_cold", "ss, 1.62 V"), ("ff_hot", "ff, 1.98 V")]
+corners = [("tt", "tt"), ("ss_cold", "ss_cold"), ("ff_hot", "ff_hot")]
 
 
 def read(name):

@@ -1,0 +1,331 @@
+Ducat datasheet
+===============
+
+Ducat is a duty-cycled temperature and process monitor macro for SKY130. On
+each rising edge of ``en`` it powers its analog side, returns a 12-bit
+temperature code and a 10-bit process code, and powers the analog side down
+again. The temperature code is the count of a PTAT-current ring oscillator
+over 2^W periods of a second ring that runs from the PTAT current plus a
+VBE/R current, so it follows
+
+    D_T = 2^W f_P / f_S  ~  2^W I_P / (I_P + I_V)
+
+with I_P = VT ln(8)/R1 from a self-biased delta-VBE core and I_V = VBE/R2.
+Ring capacitance, thresholds and the resistor's value cancel to first order.
+The code rises with temperature by about 6.2 codes per C at W = 12 and must be
+trimmed at two temperatures. The process code is the count of a plain
+inverter ring over 64 periods of the 8 MHz clock.
+
+Unless said otherwise, every figure below comes from the whole sign-off run
+of commit 36626a3 (``.ci/run`` on a clean clone, 2026-12-20), on the
+schematics with the drawn core extracted (capacitance only). Figures marked
+*model* come from the real-number model at the same corners, and figures
+marked *estimate* from a .noise analysis, as said where they appear. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
+and C) and ff_hot (ff, 1.98 V, 125 C, low R and C).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Pin
+     - Dir
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V. The analog side sits behind an internal PMOS header.
+   * - clk
+     - in
+     - 8 MHz reference clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low. Reset leaves the macro asleep with
+       both codes, ready and error at zero.
+   * - en
+     - in
+     - a rising edge starts a conversion. A low level aborts it at once,
+       without clk, and keeps the last codes.
+   * - window[3:0]
+     - in
+     - window exponent W, sampled at the start and clamped to 4..12
+   * - tcode[11:0]
+     - out
+     - PTAT-ring count over 2^W sum-ring periods, saturating at 4095
+   * - pcode[9:0]
+     - out
+     - process-ring count over 64 clk periods, saturating at 1023
+   * - ready
+     - out
+     - codes valid. Cleared when the next conversion starts.
+   * - error
+     - out
+     - bias-ready or ring time-out. Cleared when the next conversion starts.
+
+All outputs change on the rising edge of clk, except that a low ``en`` or
+``rst_n`` powers the analog side down at once.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Min
+     - Typical
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     -
+     - 125 C
+   * - clk frequency
+     -
+     - 8 MHz
+     -
+
+Conversion sequence
+-------------------
+
+#. ``en`` passes a two-flop synchroniser. On its rising edge the sequencer
+   clears ready and error, samples ``window`` and releases the header.
+#. The core starts and the bias-ready comparator rises once the PTAT current
+   is up. The sequencer waits for it through a second synchroniser. If it has
+   not come 128 clk periods (16 us) after the edge, error is raised and the
+   macro goes back to sleep.
+#. After bias-ready the bias settles for 8 clk periods (1 us). Then both
+   temperature rings start, and the PTAT ring is counted over 2^W sum-ring
+   periods. Start and stop of the count pass the same synchroniser, so the
+   count is exact to one PTAT period. If the count has not closed
+   2^(W+3) + 64 clk periods after the rings started, error is raised.
+#. The temperature rings stop and the process ring is counted over 64 clk
+   periods (8 us).
+#. tcode and pcode are latched, ready rises and the analog side is powered
+   down.
+
+A low ``en`` at any point returns the sequencer to idle with the analog side
+asleep and the old codes kept. The wake time from the ``en`` edge to
+bias-ready is the specification's wake row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Enable to bias-ready (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -40 C
+     - 1.07
+     - 2.91
+     - 0.68
+   * - 125 C
+     - 0.72
+     - 1.11
+     - 0.52
+
+Each figure is the worst of three wakes of a burst (from zero state, after
+1 us and after 100 us of sleep). The limit is 4 us.
+
+.. image:: datasheet_wake.png
+   :alt: The first wake at tt, -40 C: en, sleep, VDDA and bias_ready
+
+Temperature code
+----------------
+
+.. image:: datasheet_code.png
+   :alt: Code and error after trim against temperature at the three corners
+
+The left plot shows the code at W = 12 against temperature, the right one
+the error left after a straight line through the codes at 25 and 105 C. Each
+code is 4096 times the ratio of the mean ring periods of settled rings on
+transistors, not a counted window. The residual row adds a counting error of
+3.6 codes to these curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code at 25 C, W = 12
+     - 2098.7
+     - 2136.9
+     - 2055.4
+   * - Slope (codes per C)
+     - 6.16
+     - 6.12
+     - 6.25
+   * - Residual after trim, counting included (C, limit 2.5)
+     - 0.90
+     - 5.64
+     - 1.46
+   * - Code shift over 1.62 to 1.98 V at 27 C (C, limit 1.5)
+     - 8.60
+     - 7.95
+     - 9.15
+
+Over 30 mismatch samples at tt the residual after trim is at most
+2.14 C. Untrimmed, the samples lie 3.1 to 28.5 C from the typical
+transfer line, so every part must be trimmed.
+
+The residual at ss_cold and the supply shift at all three corners miss the
+specification. Both come from the temperature rings, whose ratio error moves
+with supply and temperature (see the design failure notes).
+
+.. image:: datasheet_supply.png
+   :alt: Code shift against supply at 27 C at the three corners
+
+Resolution
+~~~~~~~~~~
+
+One count at W = 12 is 1/6.16 C, about 0.16 C. The rings' period jitter
+adds to this. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the jitter is an *estimate* from a .noise analysis of
+the core and each ring's bias chain, weighted by the window's averaging and
+integrated from 1 Hz (``make noise``, run on 2026-12-20 on the circuits of
+that commit, schematic with the extracted core). It gives a code noise of
+0.98 / 0.91 / 1.08 codes rms at tt / ss_cold / ff_hot and W = 12, nearly all
+of it flicker noise of the mirror and bias devices. The rings' ten starving
+devices are left out of it, which the deck's comment estimates at a tenth
+of the bias chain's variance. Counting and noise
+together give about 0.2 C rms at W = 12. Shorter windows lose resolution in
+proportion to 2^W.
+
+Window, conversion time and energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is computed from the sum-ring period at 25 C of the typical trim
+run, the first wake at tt, -40 C, and the analog currents of the active
+bench (``make plots`` writes it to build/plots/window.csv). The energy is
+that of the analog side at 1.8 V. The sequencer's own energy is not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - W
+     - Conversion time (us)
+     - Analog energy (nJ)
+   * - 4
+     - 15.3
+     - 0.93
+   * - 5
+     - 18.6
+     - 1.04
+   * - 6
+     - 25.0
+     - 1.27
+   * - 7
+     - 38.0
+     - 1.72
+   * - 8
+     - 63.8
+     - 2.62
+   * - 9
+     - 115.6
+     - 4.43
+   * - 10
+     - 219.1
+     - 8.04
+   * - 11
+     - 426.0
+     - 15.25
+   * - 12
+     - 839.9
+     - 29.69
+
+Currents
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Quantity
+     - Value
+     - Limit
+   * - Temperature phase (core, both rings, comparator), tt
+     - 19.4 uA
+     -
+   * - Process phase (core, process ring), tt
+     - 44.7 uA
+     - 100 uA
+   * - Asleep, ff, 1.98 V, 125 C
+     - 0.0071 uA
+     - 1 uA
+
+A conversion at W = 12 takes about 840 us and 29.7 nJ from the analog
+side, so a part read once a second at W = 12 draws on average about 17 nA
+from the analog side, plus its sleep current.
+
+Trim procedure
+--------------
+
+The code is linear in temperature to within the residual above, but its
+offset and slope vary from part to part. Firmware stores two codes taken at
+known temperatures, T1 = 25 C and T2 = 105 C in production, both at W = 12,
+and converts a reading D by
+
+    T = T1 + (T2 - T1) (D - D1) / (D2 - D1)
+
+For example, a typical part (tt, 1.8 V) gives D1 = 2099 and
+D2 = 2592 in the trim run, so its slope is 6.16 codes per C. A later
+reading of D = 2346 then means
+T = 25 + 80 (2346 - 2099) / (2592 - 2099) = 65.1 C, where the
+trim run's own point was 65 C. Averaging four conversions at each trim
+temperature halves the noise of the stored codes, to about half a count by
+the estimate above. Trim at the supply that the part will run at, because the code moves
+with the supply (see above).
+
+Process code
+------------
+
+.. image:: datasheet_process.png
+   :alt: Process code of the ss, tt and ff sections at 27 C and 1.8 V
+
+The process ring runs from VDDA behind the header, with two or three
+minimum-length devices in series in each pull path. At 27 C and 1.8 V the ss,
+tt and ff sections of the kit give pcode 214, 268 and 322, so
+adjacent corners are 20.1 % apart (limit 10 %). The ring stays below 100 MHz
+at every corner and temperature (53.8 MHz at ff_hot, 125 C), and
+the process code also moves with temperature, so it is best read together
+with the trimmed temperature.
+
+Real-number model
+-----------------
+
+A real-number SystemVerilog model (model/ducat_model.sv) follows the core's
+equations and the rings' frequency against current and supply, with its
+parameters taken from block runs at the same corner. At window 12 and 27 C
+its code agrees with the transistors within 0.04 / 0.02 / 0.20 C at tt /
+ss_cold / ff_hot (limit 1 C, model bench in the same run). The
+sequencer's self-checking testbench runs on it with the slowest and fastest
+ring frequencies of the corners, and passes every check (logic bench).
+
+Layout
+------
+
+.. image:: ducat_core_layout.png
+   :alt: The drawn core
+
+The core (nine pnp units in a 3x3 common centroid with Q1 in the centre, the
+weak-inversion pair and mirrors interdigitated with dummies, R1 and R2 as
+interleaved res_high_po segments, guard rings) is drawn by a Magic script and
+measures 107.9 um by 236.0 um (25469 um2). It is DRC clean and matches its
+schematic in LVS. The rings, the comparator, the header and the isolation
+cells are not drawn yet.
+
+The sequencer goes through the stock sky130_fd_sc_hd flow. It routes with no
+violation, and its worst setup and hold slacks are 3.58 ns and 0.21 ns at
+ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate (the kit's slow
+Liberty files stop at 100 C). It passes the reset test in Icarus with no
+unknown output.

@@ -43,17 +43,20 @@ analog side back to sleep. A low en puts it to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-9b21e10 on 2026-12-20 (8 cores, 2605 s), and is on the schematics with the
-drawn core extracted (capacitance only). The drawn core's own configuration
-passed in the same run (SIGNOFF PASS: DRC, LVS, core_startup and the layout
-fault). The macro's configuration ended SIGNOFF OPEN, with every failing item
-on the pending list.
+36626a3 on 2026-12-20 (8 cores, 2881 s). The transistor rows are on the
+schematics with the drawn core extracted (capacitance only), model_agreement
+compares the real-number model with those transistors, and the logic and
+flow rows come from Icarus and the OpenROAD flow. The drawn core's own
+configuration passed in the same run (SIGNOFF PASS: DRC, LVS, core_startup
+and the layout fault). The macro's configuration ended SIGNOFF OPEN, with
+every failing item on the pending list, and all three of its planted faults
+were caught.
 
 | Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status |
 |---|---|---|---|---|
 | residual | at most 2.5 C | 0.90 / 5.64 / 1.46 C | ss_cold, -40 C | missed, pending |
 | residual_mismatch (30 samples) | at most 2.5 C | 0.71 to 2.14 C | tt, sample 22 | met |
-| untrimmed_spread (stretch) | reported | 3.1 to 28.5 C against the typical line, 49 C peak to peak at 25 C | tt, 30 samples | reported |
+| untrimmed_spread (stretch) | reported | 3.1 to 28.5 C against the typical line | tt, 30 samples | reported |
 | supply_shift | at most 1.5 C | 8.60 / 7.95 / 9.15 C | ff_hot, 27 C | missed, pending |
 | wake | at most 4 us | 1.07 / 2.91 / 0.68 us at -40 C, 0.72 / 1.11 / 0.52 us at 125 C | ss_cold, -40 C | met |
 | wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C |
@@ -64,9 +67,17 @@ on the pending list.
 | process_order | at least 10 % | 20.1 % (tt only) | tt | met |
 | process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met |
 | function_tt, function | done = 1 | 1 / 1 / 1 (tcode 33 / 27 / 42, pcode 265 / 140 / 426) | | met |
-| model_agreement | at most 1 C | not built | | pending |
-| logic_bench, logic_reset | 0 | not built | | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | | pending |
+| model_agreement (model against transistors) | at most 1 C | 0.04 / 0.02 / 0.20 C (model code 2111 / 2149 / 2067) | ff_hot, 27 C | met |
+| logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met |
+| logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met |
+| flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met |
+| flow_hold_slack | at least 0 ns | 0.21 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met |
+| flow_violations | 0 | 0 (routing DRC and antenna) | | met |
+
+The planted faults: the sum ring wired to the PTAT copy moved error_c to
+319 to 326 C, the bias-ready time-out counted on the sum ring gave 2 failed
+checks in the dead-core case, the start-up injector tied off gave no
+settled start-up, and the Q2 unit without its emitter contact failed LVS.
 
 The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
 0.12 / 0.14 / 0.10 % over 1.62 to 1.98 V and I_P alone 0.37 / 0.42 / 0.34 %,
@@ -77,20 +88,23 @@ notes hold the three ring attempts and the ring diagnostic.
 The trim and supply benches take each code from the mean ring periods (4
 sum-ring and 2 PTAT-ring periods after 0.5 us, reltol 1e-4 and trtol 1)
 rather than counting a full window, and they add 3.6 counts of counting
-error to the residual. The convergence run in the design failure notes
-moves the codes by at most 0.040 % at tt and 0.088 % at ss_cold. The drift
-between the two halves of each ring's record is held to 0.05 % by two goals
-of the sign-off configuration. In this run it reached 0.043 / 0.043 /
-0.137 % on the trim bench at the three corners, up to 0.126 % over the
-mismatch samples, and 0.031 / 0.053 / 0.092 % on the supply bench, so both
-goals stand in the pending list.
+error to the residual. The full window is counted by the model, which agrees
+with these codes within model_agreement. The convergence run in the design
+failure notes moves the codes by at most 0.040 % at tt and 0.088 % at
+ss_cold. The drift between the two halves of each ring's record should stay
+within 0.05 %. In this configuration signoff's goals see only the rows'
+figures, so the two drift goals are never measured by it, and
+`benches/drift.tcl`, run by `make test` after signoff, reads the drift from
+each run's log instead. In this run it reached 0.137 % on the trim bench
+(ff_hot) and 0.092 % on the supply bench (ff_hot), so both goals stand in
+the pending list.
 
-CI took 43 minutes on 8 cores, against an aim of 30. Three quarters of it
+CI took 48 minutes on 8 cores, against an aim of 30. Three quarters of it
 is the 33 trim runs. On this machine eight simultaneous runs each take about
 2.2 times as long as one run alone, so its 8 cores give the throughput of
 about 3.7. What is not met, and why, is in the pending list that CI prints
 and in the design failure notes under `doc/`. The crossed corners are in
-`doc/crossed_corners.rst`.
+`doc/crossed_corners.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ## Setting up
 
@@ -100,8 +114,9 @@ make
 ```
 
 The first command installs what the Debian image lacks. The second builds the
-netlists and the sequencer and runs one conversion of the whole macro at the
-typical corner, printing tcode and pcode. `make test` runs what CI runs: the
+netlists, the drawn core and the sequencer and runs one conversion of the
+whole macro at the typical corner, printing tcode and pcode. It says so before
+ngspice starts, because the run prints nothing for about four minutes. `make test` runs what CI runs: the
 unit tests, the drawn core, then `signoff run` on every configuration in
 `signoff/`.
 
@@ -116,6 +131,9 @@ Longer records are make targets of their own, kept out of CI:
 | `make ring-ratio` | the ring ratio error with ideal bias currents over supply and temperature at the three corners (about 15 minutes a corner) |
 | `make core-ratio` | the core's currents, their ratio over supply and the curvature left with ideal rings |
 | `make crossed` | each block's shortest bench at the crossed corners |
+| `make noise` | the code noise estimate from .noise at the three corners |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (about three minutes) |
+| `make plots RUN_NAME='...'` | the datasheet's curves from a whole run's logs (needs matplotlib: `pip install matplotlib`) |
 
 ## Tools
 
@@ -125,12 +143,15 @@ Longer records are make targets of their own, kept out of CI:
 | ngspice 45 | every transistor run, with d_cosim for the sequencer |
 | xschem | netlists of the leaf cells |
 | Magic | the drawn core, from `layout/ducat_core.tcl` |
-| KLayout (Python module) | the picture of the drawn core |
-| Icarus Verilog | the sequencer inside ngspice |
+| KLayout | the picture of the drawn core (Python module), and the GDS of the sequencer in the flow |
+| Icarus Verilog | the sequencer inside ngspice, the real-number model, the sequencer's testbench and reset test |
+| OpenROAD flow scripts, Yosys, OpenROAD, OpenSTA | the sequencer through the sky130_fd_sc_hd flow and its timing at the slow and fast corners |
+| matplotlib | the datasheet's plots (`make plots` only, not CI) |
 | Tcl 8.6 with tcltest | arithmetic on bench results, and its tests |
 | GNU make, patch | the build, and planted faults |
 
-The SKY130 kit (sky130A) must be installed under `$PDK_ROOT`.
+The SKY130 kit (sky130A) must be installed under `$PDK_ROOT`, and the
+OpenROAD flow scripts under `$FLOW_HOME`.
 
 ## Folders
 
@@ -140,8 +161,10 @@ The SKY130 kit (sky130A) must be installed under `$PDK_ROOT`.
 | `layout/` | the Magic script that draws the core, and the script for its picture |
 | `spice/` | `ducat_analog` and the top `ducat`, hand-written SPICE |
 | `rtl/` | the sequencer and its co-simulation wrapper |
+| `model/` | the real-number model of `ducat_analog` |
+| `flow/` | the sequencer's flow settings, constraints and timing script |
 | `benches/` | ngspice benches and the Tcl scripts that finish their figures |
-| `tcl/` | bench arithmetic (trim fit, residual, process step) |
+| `tcl/` | bench arithmetic (trim fit, residual, process step, model fit, report reading) |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the macro, and the drawn core alone), the locked limits and the pending list |
-| `doc/` | design review, design failures, crossed corners, the layout picture |
+| `doc/` | datasheet and its plots (scripts in `doc/plots/`), design review, design failures, crossed corners, the layout picture |
