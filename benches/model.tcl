@@ -1,22 +1,10 @@
 # Real-number model against transistors on the temperature code at 27 C
 source [file join [file dirname [info script]] .. tcl model.tcl]
+source [file join [file dirname [info script]] .. tcl files.tcl]
 
 proc fail {message} {
     puts stderr "model bench failed: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
@@ -30,8 +18,8 @@ set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 if {[catch {
     set supply_ref [model::number $::env(SIGNOFF_VDD) SIGNOFF_VDD]
     set temp_ref [model::number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
-    set header [slurp $::env(SIGNOFF_HEADER)]
-    set cells [slurp $netlist]
+    set header [files::slurp $::env(SIGNOFF_HEADER)]
+    set cells [files::slurp $netlist]
 } message]} {
     fail $message
 }
@@ -45,7 +33,7 @@ cd $folder
 # Deck from a template under benches/, with its points filled in
 proc deck {name title fills} {
     global root header netlist folder
-    set text [slurp [file join $root benches $name.sp]]
+    set text [files::slurp [file join $root benches $name.sp]]
     set lines [lrange [split $text \n] 1 end]
     set lines [lsearch -all -inline -not -regexp $lines {(?i)^\s*\.end\s*$}]
     set body [string map $fills [join $lines \n]]
@@ -53,7 +41,7 @@ proc deck {name title fills} {
         error "$name.sp keeps the unfilled $token"
     }
     set path [file join $folder $name.sp]
-    spit $path "* $title\n$header\n.include \"$netlist\"\n$body\n.end\n"
+    files::spit $path "* $title\n$header\n.include \"$netlist\"\n$body\n.end\n"
     return $path
 }
 
@@ -68,7 +56,7 @@ proc simulate {name title fills} {
     }
     # A measure that finds too few edges is expected before a longer retry,
     # and the deck itself stops on one that is still short after the retries.
-    set text [slurp $log]
+    set text [files::slurp $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error:\s*measure\s.*out of interval} $line]} continue
         if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small} $line]} {
@@ -166,8 +154,8 @@ if {[catch {
 }
 
 # one conversion of the model at window 12
-spit [file join $folder model_params.svh] "$overrides\n"
-spit [file join $folder model_top.sv] [string map [list @TEMP@ $temp_ref @VDD@ $supply_ref] {`timescale 1ns/1ps
+files::spit [file join $folder model_params.svh] "$overrides\n"
+files::spit [file join $folder model_top.sv] [string map [list @TEMP@ $temp_ref @VDD@ $supply_ref] {`timescale 1ns/1ps
 
 module model_top;
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
@@ -227,7 +215,7 @@ if {[catch {
 if {[catch {exec vvp -n [file join $folder model.vvp] >& $log} message]} {
     fail "the model run failed: $message (see $log)"
 }
-set text [slurp $log]
+set text [files::slurp $log]
 if {[catch {
     if {![regexp -line {^\s*ready\s*=\s*1\s*$} $text]} {
         error "the model's conversion did not finish with ready"

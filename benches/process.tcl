@@ -1,16 +1,10 @@
 # Process code of the ss, tt and ff sections at 27 C and 1.8 V
 source [file join [file dirname [info script]] .. tcl process.tcl]
+source [file join [file dirname [info script]] .. tcl files.tcl]
 
 proc fail {message} {
     puts stderr "process bench failed: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -24,9 +18,9 @@ set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 
 # inputs
 if {[catch {
-    set header [slurp $::env(SIGNOFF_HEADER)]
-    set cells [slurp $netlist]
-    set deck [slurp [file join $root benches procring.sp]]
+    set header [files::slurp $::env(SIGNOFF_HEADER)]
+    set cells [files::slurp $netlist]
+    set deck [files::slurp [file join $root benches procring.sp]]
 } message]} {
     fail $message
 }
@@ -58,7 +52,7 @@ foreach section {ss tt ff} {
     if {[catch {exec -ignorestderr ngspice -b $path >& $log} message]} {
         fail "ngspice failed on the $section section: $message (see $log)"
     }
-    set text [slurp $log]
+    set text [files::slurp $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small} $line]} {
             fail "ngspice reported '[string trim $line]' on the $section section (see $log)"

@@ -1,16 +1,10 @@
 # ducat_seq through the stock OpenROAD flow, timed at the slow and fast corners
 source [file join [file dirname [info script]] .. tcl flow.tcl]
+source [file join [file dirname [info script]] .. tcl files.tcl]
 
 proc fail {message} {
     puts stderr "flow bench failed: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 foreach name {FLOW_HOME PDK_ROOT} {
@@ -57,7 +51,7 @@ foreach name $names {
 # synthesis to finish
 set make_log [file join $folder make.log]
 if {[catch {exec {*}$make finish >& $make_log}]} {
-    set errors [lsearch -all -inline -regexp [split [slurp $make_log] \n] {(?i)error}]
+    set errors [lsearch -all -inline -regexp [split [files::slurp $make_log] \n] {(?i)error}]
     if {![llength $errors]} {
         set errors [list "make exited non-zero"]
     }
@@ -80,13 +74,13 @@ foreach corner {slow fast} {
     if {[catch {exec $setting(OPENSTA_EXE) -no_init -no_splash -exit [file join $root flow sta.tcl] >& $log} message]} {
         fail "OpenSTA failed at the $corner corner (see $log)"
     }
-    dict set timing $corner [slurp $log]
+    dict set timing $corner [files::slurp $log]
 }
 
 # routing and antenna checks
 if {[catch {
-    set route_log [slurp [file join $setting(LOG_DIR) 5_2_route.log]]
-    set drc_report [slurp [file join $setting(REPORTS_DIR) 5_route_drc.rpt]]
+    set route_log [files::slurp [file join $setting(LOG_DIR) 5_2_route.log]]
+    set drc_report [files::slurp [file join $setting(REPORTS_DIR) 5_route_drc.rpt]]
 } message]} {
     fail $message
 }

@@ -187,50 +187,40 @@ module ducat_model #(
   end
 
   // Rings
-  // Edges are placed on an absolute time line, so the 1 ps time step does
-  // not build up over a 4096-period window.
   logic sum_run, ptat_run, proc_run;
-  logic sum_phase = 1'b0, ptat_phase = 1'b0, proc_phase = 1'b0;
 
   assign sum_run  = tring_en === 1'b1 && sleep === 1'b0 && f_sum_hz > 0.0;
   assign ptat_run = tring_en === 1'b1 && sleep === 1'b0 && f_ptat_hz > 0.0;
   assign proc_run = pring_en === 1'b1 && sleep === 1'b0 && f_proc_hz > 0.0;
 
-  always begin : sum_ring
+  ducat_model_ring sum_ring     (.run(sum_run),  .frequency_hz(f_sum_hz),  .clk(sum_clk));
+  ducat_model_ring ptat_ring    (.run(ptat_run), .frequency_hz(f_ptat_hz), .clk(ptat_clk));
+  ducat_model_ring process_ring (.run(proc_run), .frequency_hz(f_proc_hz), .clk(proc_clk));
+
+endmodule
+
+// One ring's output while it runs
+// Edges are placed on an absolute time line, so the 1 ps time step does not
+// build up over a 4096-period window.
+module ducat_model_ring (
+  input  logic run,
+  input  real  frequency_hz,
+  output logic clk
+);
+
+  logic phase = 1'b0;
+
+  always begin : oscillate
     realtime next_edge;
-    wait (sum_run);
+    wait (run);
     next_edge = $realtime;
-    while (sum_run) begin
-      next_edge = next_edge + 0.5e9 / f_sum_hz;
-      #(next_edge - $realtime) sum_phase = sum_run & ~sum_phase;
+    while (run) begin
+      next_edge = next_edge + 0.5e9 / frequency_hz;
+      #(next_edge - $realtime) phase = run & ~phase;
     end
-    sum_phase = 1'b0;
+    phase = 1'b0;
   end
 
-  always begin : ptat_ring
-    realtime next_edge;
-    wait (ptat_run);
-    next_edge = $realtime;
-    while (ptat_run) begin
-      next_edge = next_edge + 0.5e9 / f_ptat_hz;
-      #(next_edge - $realtime) ptat_phase = ptat_run & ~ptat_phase;
-    end
-    ptat_phase = 1'b0;
-  end
-
-  always begin : process_ring
-    realtime next_edge;
-    wait (proc_run);
-    next_edge = $realtime;
-    while (proc_run) begin
-      next_edge = next_edge + 0.5e9 / f_proc_hz;
-      #(next_edge - $realtime) proc_phase = proc_run & ~proc_phase;
-    end
-    proc_phase = 1'b0;
-  end
-
-  assign sum_clk  = sum_phase & sum_run;
-  assign ptat_clk = ptat_phase & ptat_run;
-  assign proc_clk = proc_phase & proc_run;
+  assign clk = phase & run;
 
 endmodule

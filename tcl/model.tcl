@@ -281,52 +281,40 @@ proc model::fit {cores rings procrings wakes temp_ref supply_ref} {
     set exponent0 [dict get $law0 exponent]
     dict set parameters RING_F_HZ [dict get $law0 freq]
     dict set parameters RING_EXPONENT $exponent0
-    set temps {}; set logs {}; set exponents {}
-    foreach law [at_all_supply $laws $supply_ref] {
-        lappend temps [dict get $law temp]
-        lappend logs [expr {log([dict get $law freq])}]
-        lappend exponents [dict get $law exponent]
+    foreach {axis selection anchor suffix} [list \
+            temp [at_all_supply $laws $supply_ref] $temp_ref TC \
+            supply [at_all_temp $laws $temp_ref] $supply_ref VC] {
+        set points {}; set logs {}; set exponents {}
+        foreach law $selection {
+            lappend points [dict get $law $axis]
+            lappend logs [expr {log([dict get $law freq])}]
+            lappend exponents [dict get $law exponent]
+        }
+        lassign [anchored_quadratic $points $logs $anchor $log0] c1 c2
+        dict set parameters RING_F_${suffix}1 $c1
+        dict set parameters RING_F_${suffix}2 $c2
+        lassign [anchored_quadratic $points $exponents $anchor $exponent0] c1 c2
+        dict set parameters RING_EXP_${suffix}1 $c1
+        dict set parameters RING_EXP_${suffix}2 $c2
     }
-    lassign [anchored_quadratic $temps $logs $temp_ref $log0] tc1 tc2
-    dict set parameters RING_F_TC1 $tc1
-    dict set parameters RING_F_TC2 $tc2
-    lassign [anchored_quadratic $temps $exponents $temp_ref $exponent0] tc1 tc2
-    dict set parameters RING_EXP_TC1 $tc1
-    dict set parameters RING_EXP_TC2 $tc2
-    set supplies {}; set logs {}; set exponents {}
-    foreach law [at_all_temp $laws $temp_ref] {
-        lappend supplies [dict get $law supply]
-        lappend logs [expr {log([dict get $law freq])}]
-        lappend exponents [dict get $law exponent]
-    }
-    lassign [anchored_quadratic $supplies $logs $supply_ref $log0] vc1 vc2
-    dict set parameters RING_F_VC1 $vc1
-    dict set parameters RING_F_VC2 $vc2
-    lassign [anchored_quadratic $supplies $exponents $supply_ref $exponent0] vc1 vc2
-    dict set parameters RING_EXP_VC1 $vc1
-    dict set parameters RING_EXP_VC2 $vc2
 
     # process ring and wake delay, both on a log scale
     foreach {records field value_name prefix} [list $procrings freq PROC_F_HZ PROC_F $wakes wake_ns WAKE_NS WAKE] {
         set value0 [positive [dict get [at $records $temp_ref $supply_ref] $field] $field]
         set log0 [expr {log($value0)}]
         dict set parameters $value_name $value0
-        set temps {}; set logs {}
-        foreach record [at_all_supply $records $supply_ref] {
-            lappend temps [dict get $record temp]
-            lappend logs [expr {log([positive [dict get $record $field] $field])}]
+        foreach {axis selection anchor suffix} [list \
+                temp [at_all_supply $records $supply_ref] $temp_ref TC \
+                supply [at_all_temp $records $temp_ref] $supply_ref VC] {
+            set points {}; set logs {}
+            foreach record $selection {
+                lappend points [dict get $record $axis]
+                lappend logs [expr {log([positive [dict get $record $field] $field])}]
+            }
+            lassign [anchored_quadratic $points $logs $anchor $log0] c1 c2
+            dict set parameters ${prefix}_${suffix}1 $c1
+            dict set parameters ${prefix}_${suffix}2 $c2
         }
-        lassign [anchored_quadratic $temps $logs $temp_ref $log0] tc1 tc2
-        dict set parameters ${prefix}_TC1 $tc1
-        dict set parameters ${prefix}_TC2 $tc2
-        set supplies {}; set logs {}
-        foreach record [at_all_temp $records $temp_ref] {
-            lappend supplies [dict get $record supply]
-            lappend logs [expr {log([positive [dict get $record $field] $field])}]
-        }
-        lassign [anchored_quadratic $supplies $logs $supply_ref $log0] vc1 vc2
-        dict set parameters ${prefix}_VC1 $vc1
-        dict set parameters ${prefix}_VC2 $vc2
     }
     return $parameters
 }
