@@ -63,8 +63,9 @@ Pins
      - out
      - bias-ready or ring time-out. Cleared when the next conversion starts.
 
-All outputs change on the rising edge of clk, except that a low ``en`` or
-``rst_n`` powers the analog side down at once.
+All outputs change on the rising edge of clk, except that a low ``rst_n``
+clears them at once. A low ``en`` or ``rst_n`` also powers the analog side
+down at once, without clk.
 
 Operating conditions
 --------------------
@@ -105,7 +106,8 @@ Conversion sequence
    count is exact to one PTAT period. If the count has not closed
    2^(W+3) + 64 clk periods after the rings started, error is raised.
 #. The temperature rings stop and the process ring is counted over 64 clk
-   periods (8 us).
+   periods (8 us). If that count has not closed 128 clk periods after the
+   ring started, error is raised.
 #. tcode and pcode are latched, ready rises and the analog side is powered
    down.
 

@@ -100,7 +100,7 @@ and says where that row is still unmet.
        take about 25 minutes.
      - residual, residual_mismatch and supply_shift, model_agreement (the
        model counts the full window at W = 12 against the transistors' code),
-       and the CI time that .ci/run prints (48 minutes on 8 cores,
+       and the CI time that .ci/run prints (44 to 48 minutes on 8 cores,
        against the 30-minute aim)
    * - R10
      - Supply bench at every corner, 27 C. The code moves 6.9 to 7.5 C

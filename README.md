@@ -43,7 +43,9 @@ analog side back to sleep. A low en puts it to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-36626a3 on 2026-12-20 (8 cores, 2881 s). The transistor rows are on the
+36626a3 on 2026-12-20 (8 cores, 2881 s). The same run on a clean clone of
+9872f22, which changes how the model's scripts are arranged and nothing that
+they compute, gave every figure equal (2637 s). The transistor rows are on the
 schematics with the drawn core extracted (capacitance only), model_agreement
 compares the real-number model with those transistors, and the logic and
 flow rows come from Icarus and the OpenROAD flow. The drawn core's own
@@ -99,7 +101,7 @@ each run's log instead. In this run it reached 0.137 % on the trim bench
 (ff_hot) and 0.092 % on the supply bench (ff_hot), so both goals stand in
 the pending list.
 
-CI took 48 minutes on 8 cores, against an aim of 30. Three quarters of it
+CI took 44 and 48 minutes on 8 cores in these two runs, against an aim of 30. Three quarters of it
 is the 33 trim runs. On this machine eight simultaneous runs each take about
 2.2 times as long as one run alone, so its 8 cores give the throughput of
 about 3.7. What is not met, and why, is in the pending list that CI prints
@@ -116,9 +118,10 @@ make
 The first command installs what the Debian image lacks. The second builds the
 netlists, the drawn core and the sequencer and runs one conversion of the
 whole macro at the typical corner, printing tcode and pcode. It says so before
-ngspice starts, because the run prints nothing for about four minutes. `make test` runs what CI runs: the
-unit tests, the drawn core, then `signoff run` on every configuration in
-`signoff/`.
+ngspice starts, because the run prints nothing for about four minutes.
+`make test` runs what CI runs: the unit tests, then `signoff run` on every
+configuration in `signoff/` (the macro and the drawn core), then the ring
+record drift read from the macro run's logs.
 
 Longer records are make targets of their own, kept out of CI:
 
