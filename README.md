@@ -44,8 +44,9 @@ analog side back to sleep. A low en puts it to sleep at once, without clk.
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
 36626a3 on 2026-12-20 (8 cores, 2881 s). The same run on a clean clone of
-9872f22, which changes how the model's scripts are arranged and nothing that
-they compute, gave every figure equal (2637 s). The transistor rows are on the
+9872f22, which adds the drift reading below and rearranges the benches'
+scripts without changing what they compute, gave every figure equal
+(2637 s). The transistor rows are on the
 schematics with the drawn core extracted (capacitance only), model_agreement
 compares the real-number model with those transistors, and the logic and
 flow rows come from Icarus and the OpenROAD flow. The drawn core's own
