@@ -1,5 +1,7 @@
 # Figures of the routed sequencer from the flow's logs and the timing runs
 
+source [file join [file dirname [info script]] figures.tcl]
+
 namespace eval flow {
     # OpenSTA reports a missing path as a slack of 1e30
     variable no_path 1e20
@@ -19,20 +21,11 @@ proc flow::make_variable {text name} {
     return [lindex $values 0]
 }
 
-# The one line "name = number" of a timing log
+# The one figure "name = number" of a timing log
 proc flow::figure {text name} {
     variable no_path
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "found [llength $values] lines '$name = number', where exactly one is needed"
-    }
-    set value [lindex $values 0]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    set value [figures::single [figures::parse $text] $name]
+    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$name is '$value', not a number"
     }
     if {abs($value) >= $no_path} {

@@ -1,22 +1,13 @@
 # Icarus runs of the sequencer benches and the counts they print
 
+source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval logic {}
 
-# Value of the one line "name = N" in a log, N a whole count
+# Value of the one figure "name = N" in a log, N a whole count
 proc logic::count {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$} $line -> key value] && $key eq $name} {
-            lappend values $value
-        }
-    }
-    if {![llength $values]} {
-        error "no line '$name = N' was found"
-    }
-    if {[llength $values] > 1} {
-        error "'$name' was printed [llength $values] times"
-    }
-    set value [lindex $values 0]
+    set value [figures::single [figures::parse $text] $name]
     if {![regexp {^[0-9]+$} $value]} {
         error "$name is '$value', not a count"
     }
@@ -59,9 +50,7 @@ proc logic::simulate {folder name sources} {
         error "iverilog wrote no $image"
     }
     set status [catch {exec vvp -n $image >& $log} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [files::slurp $log]
     if {$status} {
         error "vvp failed: $message (see $log)"
     }
@@ -70,4 +59,20 @@ proc logic::simulate {folder name sources} {
         error "vvp reported '[lindex $found 0]' (see $log)"
     }
     return $text
+}
+
+# One bench: simulate in its run folder, print the log and check that it
+# holds the count. Any failure ends the script with a non-zero status.
+proc logic::run {root name what sources figure} {
+    set folder [folder $root $name]
+    cd $folder
+    if {[catch {simulate $folder $name $sources} log]} {
+        puts stderr "$what failed: $log"
+        exit 1
+    }
+    puts -nonewline $log
+    if {[catch {count $log $figure} message]} {
+        puts stderr "$what failed: $message"
+        exit 1
+    }
 }

@@ -19,11 +19,11 @@ test figure-known {the slow corner's setup slack is read from its log} -body {
 
 test figure-missing {a timing run that stopped prints no slack, which is refused} -body {
     flow::figure [case flow_sta_no_figures.log] hold_slack_ns
-} -returnCodes error -match glob -result {found 0 lines 'hold_slack_ns = number'*}
+} -returnCodes error -result {no figure hold_slack_ns in the log}
 
 test figure-twice {two lines of one figure are refused} -body {
     flow::figure "setup_slack_ns = 1.0\nsetup_slack_ns = 2.0\n" setup_slack_ns
-} -returnCodes error -match glob -result {found 2 lines*}
+} -returnCodes error -result {figure setup_slack_ns was printed 2 times}
 
 test figure-no-path {OpenSTA's slack of 1e30 means no timed path and is refused} -body {
     flow::figure [case flow_sta_no_path.log] setup_slack_ns
@@ -55,7 +55,7 @@ test worst-negative {a negative slack is kept with its sign} -body {
 
 test worst-one-missing {a corner without its figure fails the whole reading} -body {
     flow::worst_slack [dict create slow [case flow_sta_slow.log] fast [case flow_sta_no_figures.log]] setup_slack_ns
-} -returnCodes error -match glob -result {fast corner: found 0 lines*}
+} -returnCodes error -match glob -result {fast corner: no figure*}
 
 test worst-none {no timing log at all is refused} -body {
     flow::worst_slack {} setup_slack_ns

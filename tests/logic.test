@@ -32,19 +32,19 @@ test count-leading-zero {a count with a leading zero is decimal} -body {
 
 test count-cut {a log cut before the count line is refused} -body {
     logic::count [case logic_log_cut.txt] failures
-} -returnCodes error -result {no line 'failures = N' was found}
+} -returnCodes error -result {no figure failures in the log}
 
 test count-other-name {a count under another name is not taken} -body {
     logic::count [case logic_log_reset.txt] failures
-} -returnCodes error -result {no line 'failures = N' was found}
+} -returnCodes error -result {no figure failures in the log}
 
 test count-twice-rising {two count lines, smaller first, are refused} -body {
     logic::count "failures = 0\nfailures = 4\n" failures
-} -returnCodes error -result {'failures' was printed 2 times}
+} -returnCodes error -result {figure failures was printed 2 times}
 
 test count-twice-falling {two count lines, larger first, are refused} -body {
     logic::count "failures = 4\nfailures = 0\n" failures
-} -returnCodes error -result {'failures' was printed 2 times}
+} -returnCodes error -result {figure failures was printed 2 times}
 
 test count-negative {a negative count is refused} -body {
     logic::count "failures = -1\n" failures
@@ -56,7 +56,7 @@ test count-fraction {a fractional count is refused} -body {
 
 test count-text {a count that is text is refused} -body {
     logic::count "failures = x\n" failures
-} -returnCodes error -result {failures is 'x', not a count}
+} -returnCodes error -result {figure failures is not a number: x}
 
 # problems
 

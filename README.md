@@ -55,27 +55,27 @@ and the layout fault). The macro's configuration ended SIGNOFF OPEN, with
 every failing item on the pending list, and all three of its planted faults
 were caught.
 
-| Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status |
-|---|---|---|---|---|
-| residual | at most 2.5 C | 0.90 / 5.64 / 1.46 C | ss_cold, -40 C | missed, pending |
-| residual_mismatch (30 samples) | at most 2.5 C | 0.71 to 2.14 C | tt, sample 22 | met |
-| untrimmed_spread (stretch) | reported | 3.1 to 28.5 C against the typical line | tt, 30 samples | reported |
-| supply_shift | at most 1.5 C | 8.60 / 7.95 / 9.15 C | ff_hot, 27 C | missed, pending |
-| wake | at most 4 us | 1.07 / 2.91 / 0.68 us at -40 C, 0.72 / 1.11 / 0.52 us at 125 C | ss_cold, -40 C | met |
-| wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C |
-| startup | at most 4 us | 1.62 / 3.16 / 1.04 us at -40 C, 1.16 / 1.41 / 1.40 us at 125 C | ss_cold, -40 C | met |
-| core_startup (drawn core alone) | at most 4 us | 3.63 us worst | ss_cold, 125 C | met |
-| sleep_current | at most 1 uA | 0.0071 uA (ff_hot only) | ff_hot | met |
-| active_current | at most 100 uA | 44.7 uA (tt only) | tt | met |
-| process_order | at least 10 % | 20.1 % (tt only) | tt | met |
-| process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met |
-| function_tt, function | done = 1 | 1 / 1 / 1 (tcode 33 / 27 / 42, pcode 265 / 140 / 426) | | met |
-| model_agreement (model against transistors) | at most 1 C | 0.04 / 0.02 / 0.20 C (model code 2111 / 2149 / 2067) | ff_hot, 27 C | met |
-| logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met |
-| logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met |
-| flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met |
-| flow_hold_slack | at least 0 ns | 0.21 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met |
-| flow_violations | 0 | 0 (routing DRC and antenna) | | met |
+| Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status | From |
+|---|---|---|---|---|---|
+| residual | at most 2.5 C | 0.90 / 5.64 / 1.46 C | ss_cold, -40 C | missed, pending | schematic, core extracted |
+| residual_mismatch (30 samples) | at most 2.5 C | 0.71 to 2.14 C | tt, sample 22 | met | schematic, core extracted |
+| untrimmed_spread (stretch) | reported | 3.1 to 28.5 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
+| supply_shift | at most 1.5 C | 8.60 / 7.95 / 9.15 C | ff_hot, 27 C | missed, pending | schematic, core extracted |
+| wake | at most 4 us | 1.07 / 2.91 / 0.68 us at -40 C, 0.72 / 1.11 / 0.52 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
+| wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C | schematic, core extracted |
+| startup | at most 4 us | 1.62 / 3.16 / 1.04 us at -40 C, 1.16 / 1.41 / 1.40 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
+| core_startup (drawn core alone) | at most 4 us | 3.63 us worst | ss_cold, 125 C | met | extracted |
+| sleep_current | at most 1 uA | 0.0071 uA (ff_hot only) | ff_hot | met | schematic, core extracted |
+| active_current | at most 100 uA | 44.7 uA (tt only) | tt | met | schematic, core extracted |
+| process_order | at least 10 % | 20.1 % (tt only) | tt | met | schematic |
+| process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met | schematic |
+| function_tt, function | done = 1 | 1 / 1 / 1 (tcode 33 / 27 / 42, pcode 265 / 140 / 426) | | met | schematic, core extracted |
+| model_agreement (model against transistors) | at most 1 C | 0.04 / 0.02 / 0.20 C (model code 2111 / 2149 / 2067) | ff_hot, 27 C | met | model against schematic, core extracted |
+| logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met | model and RTL (Icarus) |
+| logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met | RTL (Icarus) |
+| flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met | routed netlist |
+| flow_hold_slack | at least 0 ns | 0.21 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met | routed netlist |
+| flow_violations | 0 | 0 (routing DRC and antenna) | | met | routed layout |
 
 The planted faults: the sum ring wired to the PTAT copy moved error_c to
 319 to 326 C, the bias-ready time-out counted on the sum ring gave 2 failed
