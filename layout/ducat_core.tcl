@@ -439,8 +439,8 @@ set table {
     MP1B  pfet_01v8_lvt 0.5 80 2 {d1 pg p1x VDDA}
     MP2A  pfet_01v8_lvt 4 10 2 {p2x pg VDDA VDDA}
     MP2B  pfet_01v8_lvt 0.5 80 2 {ng pg p2x VDDA}
-    MOP1A pfet_01v8_lvt 4 10 2 {mop1x pg VDDA VDDA}
-    MOP1B pfet_01v8_lvt 0.5 80 2 {mop1c pg mop1x VDDA}
+    MOP1A pfet_01v8_lvt 4 20 4 {mop1x pg VDDA VDDA}
+    MOP1B pfet_01v8_lvt 0.5 160 4 {mop1c pg mop1x VDDA}
     MOP2A pfet_01v8_lvt 4 10 2 {mop2x pg VDDA VDDA}
     MOP2B pfet_01v8_lvt 0.5 80 2 {mop2c pg mop2x VDDA}
     MOP3A pfet_01v8_lvt 4 10 2 {mop3x pg VDDA VDDA}
@@ -453,7 +453,7 @@ set table {
     MOV4B pfet_01v8_lvt 0.5 3.5 1 {mov4c pv mov4x VDDA}
     MB2A  pfet_01v8_lvt 4 2.5 1 {b2x pg VDDA VDDA}
     MB2B  pfet_01v8_lvt 0.5 20 2 {nb pg b2x VDDA}
-    MCP1  pfet_01v8_lvt 0.5 32 2 {ip_ring vf mop1c VDDA}
+    MCP1  pfet_01v8_lvt 0.5 64 4 {ip_ring vf mop1c VDDA}
     MCP2  pfet_01v8_lvt 0.5 32 2 {is_ring vf mop2c VDDA}
     MCP3  pfet_01v8_lvt 0.5 32 2 {ip_cmp vf mop3c VDDA}
     MCV2  pfet_01v8_lvt 0.5 32 2 {is_ring vc mov2c VDDA}
@@ -523,18 +523,18 @@ set rows {
         {MB3 1 d} {MB4 1} {MB3 1} {MF2 1} {MB3 1 d} {MS2 1} {MS3A 1} {MS3B 1}
     }
     mirror {} {
-        {MPDA 1 d} {MPDA 1} {MP1A 1} {MP2A 1} {MOP1A 1} {MOP2A 1} {MOP3A 1}
-        {MOP3A 1} {MOP2A 1} {MOP1A 1} {MP2A 1} {MP1A 1} {MPDA 1} {MPDA 1 d}
+        {MPDA 1 d} {MPDA 1} {MP1A 1} {MOP1A 1} {MP2A 1} {MOP1A 1} {MOP2A 1} {MOP3A 1}
+        {MOP3A 1} {MOP2A 1} {MOP1A 1} {MP2A 1} {MOP1A 1} {MP1A 1} {MPDA 1} {MPDA 1 d}
     }
     mirror_cascode {} {
-        {MPDB 1 d} {MPDB 2} {MP1B 2} {MP2B 2} {MOP1B 2} {MOP2B 2} {MOP3B 2} {MPDB 1 d}
+        {MPDB 1 d} {MPDB 2} {MP1B 2} {MP2B 2} {MOP1B 4} {MOP2B 2} {MOP3B 2} {MPDB 1 d}
     }
     replica_mirror {} {
         {MPVA 1 d} {MPVA 1} {MOV2A 1} {MPVA 1 d} {MOV4A 1} {MB2A 1}
         {MPVB 1 d} {MPVB 1} {MOV2B 1} {MOV2B 1} {MPVB 1} {MPVB 1 d} {MOV4B 1} {MB2B 2} {MB1 1}
     }
     cascode {} {
-        {MCP1 1 d} {MCP1 2} {MCP2 2} {MCP3 2} {MCV2 2} {MCP1 1 d}
+        {MCP1 1 d} {MCP1 4} {MCP2 2} {MCP3 2} {MCV2 2} {MCP1 1 d}
         {MCV4 1} {MS1A 1} {MS1B 1} {MS1C 1} {MS1D 1}
     }
 }
