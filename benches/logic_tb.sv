@@ -24,7 +24,7 @@ module logic_rig #(
 
   logic        sum_clk, ptat_clk, proc_clk, bias_ready;
   logic        sleep, tring_en, pring_en;
-  logic [11:0] tcode;
+  logic [12:0] tcode;
   logic [9:0]  pcode;
   logic        ready, error;
 
@@ -91,7 +91,7 @@ module logic_rig #(
 
   // Edge times and model values of the conversion under way
   realtime t_en, t_sleep_fall, t_bias_rise, t_tring_rise, t_tring_fall;
-  realtime t_pring_rise, t_ready_rise, t_error_rise;
+  realtime t_pring_rise, t_ready_rise, t_error_rise, t_bias_sync;
   real     wake_ns;
   real     ratio_min, ratio_max, sum_min, sum_max, ptat_min, proc_min, proc_max;
   int      clk_rises = 0;
@@ -101,6 +101,7 @@ module logic_rig #(
     t_en         = -1.0;
     t_sleep_fall = -1.0;
     t_bias_rise  = -1.0;
+    t_bias_sync  = -1.0;
     t_tring_rise = -1.0;
     t_tring_fall = -1.0;
     t_pring_rise = -1.0;
@@ -133,6 +134,23 @@ module logic_rig #(
       t_bias_rise = $realtime;
       wake_ns = analog.model.wake_ns;
     end
+
+  // bias_ready through two flops of our own, cleared while asleep as the
+  // sequencer's are. t_bias_sync is the first clk edge that sees it high.
+  logic bias_meta = 1'b0, bias_seen = 1'b0;
+
+  always @(posedge clk or posedge sleep)
+    if (sleep) begin
+      bias_meta <= 1'b0;
+      bias_seen <= 1'b0;
+    end else begin
+      bias_meta <= bias_ready;
+      bias_seen <= bias_meta;
+    end
+
+  always @(posedge clk)
+    if (bias_seen && !sleep && t_bias_sync < 0.0)
+      t_bias_sync = $realtime;
 
   // The ranges hold every value that the model had while its rings ran.
   real ratio;
@@ -173,7 +191,7 @@ module logic_rig #(
       fail(label, what, $sformatf("%.3f to %.3f", low, high), $sformatf("%.3f", seen));
   endtask
 
-  task automatic check_code(string label, logic [11:0] old_tcode, logic [9:0] old_pcode);
+  task automatic check_code(string label, logic [12:0] old_tcode, logic [9:0] old_pcode);
     if (tcode !== old_tcode)
       fail(label, "tcode", $sformatf("%0d (kept)", old_tcode), $sformatf("%0d", tcode));
     if (pcode !== old_pcode)
@@ -243,23 +261,29 @@ module logic_rig #(
       return;
 
     // codes
-    expected_low  = smaller((1 << width) * ratio_min, 4095.0);
-    expected_high = smaller((1 << width) * ratio_max, 4095.0);
+    expected_low  = smaller((1 << width) * ratio_min, 8191.0);
+    expected_high = smaller((1 << width) * ratio_max, 8191.0);
     check_range(label, "tcode", expected_low - 1.0, expected_high + 1.0, tcode);
     expected_low  = smaller(64.0 * proc_min / 8.0e6, 1023.0);
     expected_high = smaller(64.0 * proc_max / 8.0e6, 1023.0);
     check_range(label, "pcode", expected_low - 1.0, expected_high + 1.0, pcode);
 
     // Phases in clk periods: the en synchroniser takes 2 to 3, the
-    // bias-ready synchroniser and settling 10 to 11. The temperature phase
+    // bias-ready synchroniser and settling 34 to 35, of which the settling
+    // is exactly 32 from the synchronised bias_ready. The temperature phase
     // is the window, up to one sum-ring period of start, up to two PTAT
     // periods of closing and 2 to 3 clk periods back. The process phase is
     // 69 clk periods and up to two process-ring periods of closing.
     window_ns = (1 << width) * 1.0e9;
     check_range(label, "en to sleep falling (clk periods)", 2.0, 3.0,
                 (t_sleep_fall - t_en) / PERIOD_NS);
-    check_range(label, "bias_ready to tring_en (clk periods)", 10.0, 11.0,
+    check_range(label, "bias_ready to tring_en (clk periods)", 34.0, 35.0,
                 (t_tring_rise - t_bias_rise) / PERIOD_NS);
+    if (t_bias_sync < 0.0)
+      fail(label, "synchronised bias_ready", "a rise", "none");
+    else
+      check_range(label, "synchronised bias_ready to tring_en (clk periods)", 31.999, 32.001,
+                  (t_tring_rise - t_bias_sync) / PERIOD_NS);
     check_range(label, "temperature phase (clk periods)",
                 (window_ns / sum_max) / PERIOD_NS + 2.0,
                 ((window_ns + 1.0e9) / sum_min + 2.0e9 / ptat_min) / PERIOD_NS + 3.0,
@@ -271,8 +295,8 @@ module logic_rig #(
                 (t_ready_rise - t_pring_rise) / PERIOD_NS);
 
     // The same bounds from en, with the model's wake delay
-    low  = wake_ns + 83.0 * PERIOD_NS + window_ns / sum_max;
-    high = wake_ns + 86.0 * PERIOD_NS + (window_ns + 1.0e9) / sum_min
+    low  = wake_ns + 107.0 * PERIOD_NS + window_ns / sum_max;
+    high = wake_ns + 110.0 * PERIOD_NS + (window_ns + 1.0e9) / sum_min
          + 2.0e9 / ptat_min + 2.0e9 / proc_min;
     span = t_ready_rise - t_en;
     check_range(label, "conversion time (us)", low / 1.0e3, high / 1.0e3, span / 1.0e3);
@@ -363,7 +387,7 @@ module logic_rig #(
       for (count = 0; count < 400 && !bias_ready; count++)
         @(posedge clk);
     if (phase >= 2)
-      for (count = 0; count < 40 && !tring_en; count++)
+      for (count = 0; count < 60 && !tring_en; count++)
         @(posedge clk);
     if (phase >= 3)
       for (count = 0; count < (1 << (width + 3)) + 100 && !pring_en; count++)
@@ -389,7 +413,7 @@ module logic_rig #(
   task automatic case_abort;
     string       names [4] = '{"wake", "settle", "temperature", "process"};
     string       label;
-    logic [11:0] old_tcode;
+    logic [12:0] old_tcode;
     logic [9:0]  old_pcode;
     logic        old_ready, old_error;
     bit          reached;
@@ -429,7 +453,7 @@ module logic_rig #(
   // no clk edge follows the fall.
   task automatic case_clock_stop;
     string       label = "clk stopped 100 ns after en fell";
-    logic [11:0] old_tcode;
+    logic [12:0] old_tcode;
     logic [9:0]  old_pcode;
     bit          reached;
     int          rises, rings;
@@ -485,6 +509,10 @@ module logic_rig #(
     repeat (2) @(posedge clk);
   endtask
 
+  task automatic case_saturate;
+    convert("saturating", 4'd12);
+  endtask
+
   task automatic case_burst;
     convert("burst first", 4'd8);
     convert("burst second", 4'd5);
@@ -499,10 +527,11 @@ module logic_tb;
   logic_rig #(.NAME("dead core"), .FAST(1'b0), .AREA_RATIO(1.0)) dead_core ();
   logic_rig #(.NAME("dead PTAT ring"), .FAST(1'b0), .PTAT_RING_GAIN(0.0)) dead_ptat ();
   logic_rig #(.NAME("dead sum ring"), .FAST(1'b1), .SUM_RING_GAIN(0.0)) dead_sum ();
+  logic_rig #(.NAME("PTAT ring 2.5 times fast"), .FAST(1'b1), .PTAT_RING_GAIN(2.5)) fast_ptat ();
 
   function automatic int failures;
     return slow.failures + fast.failures + dead_core.failures
-         + dead_ptat.failures + dead_sum.failures;
+         + dead_ptat.failures + dead_sum.failures + fast_ptat.failures;
   endfunction
 
   initial begin
@@ -512,6 +541,7 @@ module logic_tb;
       dead_core.start_up();
       dead_ptat.start_up();
       dead_sum.start_up();
+      fast_ptat.start_up();
     join
 
     slow.case_normal();
@@ -526,6 +556,7 @@ module logic_tb;
     slow.case_reenable(1);
     slow.case_reenable(2);
     fast.case_burst();
+    fast_ptat.case_saturate();
 
     $display("failures = %0d", failures());
     $finish(0);

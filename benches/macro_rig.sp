@@ -26,7 +26,8 @@ Vw3 w3_src 0 {w3*vdd}
 Rw3 w3_src window3 10k
 
 Xmacro VDD 0 clk rst_n en window0 window1 window2 window3
-+ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7 tcode8 tcode9 tcode10 tcode11
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6
++ tcode7 tcode8 tcode9 tcode10 tcode11 tcode12
 + pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6 pcode7 pcode8 pcode9 ready error ducat
 
 * PMIC register inputs
@@ -44,6 +45,7 @@ Ctcode8 tcode8 0 5f
 Ctcode9 tcode9 0 5f
 Ctcode10 tcode10 0 5f
 Ctcode11 tcode11 0 5f
+Ctcode12 tcode12 0 5f
 Cpcode0 pcode0 0 5f
 Cpcode1 pcode1 0 5f
 Cpcode2 pcode2 0 5f

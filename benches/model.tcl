@@ -115,7 +115,7 @@ set ring_temps {}
 set ring_supplies {}
 set ring_currents {}
 foreach record $cores {
-    foreach current [list [dict get $record ip] [dict get $record is]] {
+    foreach current [list [dict get $record ip_ring] [dict get $record is_ring]] {
         lappend ring_temps [dict get $record temp]
         lappend ring_supplies [dict get $record supply]
         lappend ring_currents $current
@@ -160,7 +160,7 @@ files::spit [file join $folder model_top.sv] [string map [list @TEMP@ $temp_ref 
 module model_top;
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
   logic sleep, tring_en, pring_en, sum_clk, ptat_clk, proc_clk, bias_ready;
-  logic [11:0] tcode;
+  logic [12:0] tcode;
   logic [9:0] pcode;
   logic ready, error;
   real vdd = @VDD@;

@@ -1,8 +1,9 @@
 Ducat model bench: core currents and VBE at the model's fit points
 
 * The header, core and bias-ready comparator as in ducat_analog, awake, with
-* each ring copy loaded by a stopped ducat_ring. The model bench fills in the
-* points, each a temperature and a supply.
+* each ring copy loaded by a stopped ducat_ring. The copies are the rings' own
+* currents (2 I_P and I_P + I_V). The model bench fills in the points, each a
+* temperature and a supply.
 
 * supply and header, awake
 Vsup vsup 0 {vdd}
@@ -39,14 +40,14 @@ while index lt length(point_temps)
 
   * A failed operating point falls back to a transient one and can leave
   * the core in its zero state, so a point below 0.2 uA stops the run.
-  let ip = i(vip)
-  let is = i(vis)
+  let ip_ring = i(vip)
+  let is_ring = i(vis)
   let vbe = v(xcore.e1)
-  if ip lt 0.2u
+  if ip_ring lt 0.2u
     echo "Error: the core did not start at point $&const.index"
     quit 1
   end
-  echo "core $&const.index $&const.temp_c $&const.supply $&ip $&is $&vbe"
+  echo "core $&const.index $&const.temp_c $&const.supply $&ip_ring $&is_ring $&vbe"
   destroy all
   setplot const
   let index = index + 1

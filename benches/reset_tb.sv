@@ -23,7 +23,7 @@ module reset_tb;
     return value === 1'bx ? "x" : value === 1'bz ? "z" : value ? "1" : "0";
   endfunction
 
-  function automatic int unknown_bits(logic [26:0] bits);
+  function automatic int unknown_bits(logic [27:0] bits);
     int count = 0;
     foreach (bits[i])
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
@@ -49,7 +49,7 @@ module reset_tb;
         wire        clk = clock_index == 0 ? free_clk : 1'b0;
         wire        en = EN_VALUES[en_index];
         wire [3:0]  window = window_value(window_index);
-        wire [11:0] tcode;
+        wire [12:0] tcode;
         wire [9:0]  pcode;
         wire        ready, error, sleep, tring_en, pring_en;
 
@@ -73,7 +73,7 @@ module reset_tb;
 
         // Outputs just after reset falls and after eight clk periods in reset
         initial begin : check
-          logic [26:0] early, late, either;
+          logic [27:0] early, late, either;
           int count;
 
           #(RESET_NS + 1.0);

@@ -3,8 +3,9 @@
 current_design ducat_seq
 
 # clocks
-# The rings are constrained above their fastest frequency at any corner: the
-# temperature rings stay below about 7 MHz and the process ring below 60 MHz.
+# The ring clocks are constrained well above the fastest that the rings run,
+# at ff_hot and 125 C: 8.6 MHz for the PTAT ring on its 2:1 copy, 6.2 MHz for
+# the sum ring and 54 MHz for the process ring.
 create_clock -name clk -period 125.0 [get_ports clk]
 create_clock -name sum_clk -period 50.0 [get_ports sum_clk]
 create_clock -name ptat_clk -period 50.0 [get_ports ptat_clk]

@@ -4,14 +4,16 @@
 //
 // The core gives I_P = VT ln(AREA_RATIO)/R1 and I_V = VBE/R2, with R1, R2 and
 // VBE as quadratics in temperature and both currents scaled by a quadratic in
-// the supply. Both temperature rings follow one power law of their bias
-// current, and the process ring and the wake delay are laws of temperature
-// and supply. Every coefficient comes from block runs at the corner, and the
-// sequencer runs on the model unchanged, counting its edges over the window.
+// the supply. The PTAT ring runs from PTAT_COPY I_P and the sum ring from
+// I_P + I_V, both on one power law of their bias current, and the process
+// ring and the wake delay are laws of temperature and supply. Every
+// coefficient comes from block runs at the corner, and the sequencer runs on
+// the model unchanged, counting its edges over the window.
 
 module ducat_model #(
   parameter real TEMP_C         = 27.0,
   parameter real AREA_RATIO     = 8.0,
+  parameter real PTAT_COPY      = 2.0,
   parameter real PTAT_RING_GAIN = 1.0,
   parameter real SUM_RING_GAIN  = 1.0,
 
@@ -156,7 +158,7 @@ module ducat_model #(
     i_p_a = vt * $ln(AREA_RATIO) / r1 * (1.0 + IP_VC1 * dv + IP_VC2 * dv * dv);
     i_v_a = i_p_a > 0.0 ? vbe / r2 * (1.0 + IV_VC1 * dv + IV_VC2 * dv * dv) : 0.0;
 
-    f_ptat_hz = PTAT_RING_GAIN * ring_law(i_p_a, dt, dv);
+    f_ptat_hz = PTAT_RING_GAIN * ring_law(PTAT_COPY * i_p_a, dt, dv);
     f_sum_hz  = SUM_RING_GAIN * ring_law(i_p_a + i_v_a, dt, dv);
     f_proc_hz = PROC_F_HZ * $exp(PROC_F_TC1 * dt + PROC_F_TC2 * dt * dt
                                  + PROC_F_VC1 * dv + PROC_F_VC2 * dv * dv);

@@ -1,12 +1,13 @@
 // Ducat conversion sequencer
 //
-// On a rising en the sequencer wakes the analog side, waits for bias_ready and
-// lets the bias settle, then counts the PTAT ring over 2^window sum-ring
-// periods and the process ring over 64 clk periods. Each counter runs on its
-// own ring clock behind a gate that is synchronised into that domain, and
-// reports back to clk through a second synchroniser once the gate has closed.
-// The codes are then latched, ready rises and the macro goes back to sleep,
-// while a low en puts it to sleep at once without clk.
+// On a rising en the sequencer wakes the analog side, waits for bias_ready
+// and then 32 more clk periods for the bias to settle, and counts the PTAT
+// ring over 2^window sum-ring periods and the process ring over 64 clk
+// periods. Each counter runs on its own ring clock behind a gate that is
+// synchronised into that domain, and reports back to clk through a second
+// synchroniser once the gate has closed. The codes are then latched, ready
+// rises and the macro goes back to sleep, while a low en puts it to sleep at
+// once without clk.
 
 module ducat_seq (
   input  logic        clk,
@@ -17,7 +18,7 @@ module ducat_seq (
   input  logic        ptat_clk,
   input  logic        proc_clk,
   input  logic        bias_ready,
-  output logic [11:0] tcode,
+  output logic [12:0] tcode,
   output logic [9:0]  pcode,
   output logic        ready,
   output logic        error,
@@ -25,6 +26,13 @@ module ducat_seq (
   output logic        tring_en,
   output logic        pring_en
 );
+
+  // bias_ready only says that I_P has passed I_V/4. At ss_cold and 125 C it
+  // rises 1.11 us after en, while the drawn core alone needs 3.63 us from its
+  // supply edge to come within 1 % of its final PTAT current, so the rings
+  // must wait about 2.5 us plus the synchroniser. 32 clk periods (4 us) leave
+  // margin over that.
+  localparam int SETTLE_PERIODS = 32;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -59,7 +67,7 @@ module ducat_seq (
   logic        window_gate, window_closed;
   logic [11:0] window_count;
   logic        ptat_meta, ptat_gate, ptat_closed;
-  logic [11:0] ptat_count;
+  logic [12:0] ptat_count;
   logic        process_meta, process_gate_sync, process_closed;
   logic [9:0]  process_count;
 
@@ -152,7 +160,7 @@ module ducat_seq (
           end
 
         SETTLE:
-          if (timer == 16'd7) begin
+          if (timer == 16'(SETTLE_PERIODS - 1)) begin
             state      <= TEMPERATURE;
             timer      <= '0;
             tring_en_q <= 1'b1;
@@ -255,7 +263,7 @@ module ducat_seq (
         ptat_closed <= 1'b1;
 
       if (ptat_gate && !(&ptat_count))
-        ptat_count <= ptat_count + 12'd1;
+        ptat_count <= ptat_count + 13'd1;
     end
 
   // Process counter

@@ -4,10 +4,12 @@ namespace eval model {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable window 4096
+    variable area_ratio 8.0
+    variable ptat_copy 2.0
 
     # fields after the tag of each record that the decks print
     variable fields {
-        core     {index temp supply ip is vbe}
+        core     {index temp supply ip_ring is_ring vbe}
         ring     {index temp supply current freq}
         procring {index temp supply freq}
         wake     {index temp supply wake_ns}
@@ -196,9 +198,9 @@ proc model::at_all {records temp supply} {
 # PTAT and sum ring frequencies at a core point, each ring at its own current
 proc model::ring_pair {cores rings temp supply} {
     set core [at $cores $temp $supply]
-    set ip [dict get $core ip]
-    set is [dict get $core is]
-    return [list [ring_at $rings $temp $supply $ip] [ring_at $rings $temp $supply $is]]
+    set ptat [ring_at $rings $temp $supply [dict get $core ip_ring]]
+    set sum [ring_at $rings $temp $supply [dict get $core is_ring]]
+    return [list $ptat $sum]
 }
 
 # Code of the block runs alone at a temperature: the rings' frequencies at
@@ -210,15 +212,16 @@ proc model::block_code {cores rings temp supply} {
 
 # Every parameter of ducat_model from the block records. Temperature fits are
 # at the reference supply and supply fits at the reference temperature, each
-# anchored at the reference point.
+# anchored at the reference point. The core records hold the rings' own
+# currents, PTAT_COPY I_P and I_P + I_V.
 proc model::fit {cores rings procrings wakes temp_ref supply_ref} {
-    set area_ratio 8.0
-    set parameters [dict create REF_TEMP_C $temp_ref REF_VDD $supply_ref]
+    variable area_ratio
+    variable ptat_copy
+    set parameters [dict create REF_TEMP_C $temp_ref REF_VDD $supply_ref PTAT_COPY $ptat_copy]
 
     # core at the reference point
     set core [at $cores $temp_ref $supply_ref]
-    set ip0 [dict get $core ip]
-    set iv0 [expr {[dict get $core is] - $ip0}]
+    lassign [core_currents $core] ip0 iv0
     set vbe0 [dict get $core vbe]
     if {$iv0 <= 0} {
         error "the VBE/R current at the reference point is not positive"
@@ -233,8 +236,7 @@ proc model::fit {cores rings procrings wakes temp_ref supply_ref} {
     set temps {}; set r1 {}; set r2 {}; set vbe {}
     foreach record [at_all_supply $cores $supply_ref] {
         set temp [dict get $record temp]
-        set ip [dict get $record ip]
-        set iv [expr {[dict get $record is] - $ip}]
+        lassign [core_currents $record] ip iv
         lappend temps $temp
         lappend r1 [expr {[thermal_voltage $temp] * log($area_ratio) / $ip / $r1_0}]
         lappend r2 [expr {[dict get $record vbe] / $iv / $r2_0}]
@@ -253,10 +255,10 @@ proc model::fit {cores rings procrings wakes temp_ref supply_ref} {
     # core over supply
     set supplies {}; set ips {}; set ivs {}
     foreach record [at_all_temp $cores $temp_ref] {
-        set ip [dict get $record ip]
+        lassign [core_currents $record] ip iv
         lappend supplies [dict get $record supply]
         lappend ips [expr {$ip / $ip0}]
-        lappend ivs [expr {([dict get $record is] - $ip) / $iv0}]
+        lappend ivs [expr {$iv / $iv0}]
     }
     lassign [anchored_quadratic $supplies $ips $supply_ref 1.0] vc1 vc2
     dict set parameters IP_VC1 $vc1
@@ -266,14 +268,14 @@ proc model::fit {cores rings procrings wakes temp_ref supply_ref} {
     dict set parameters IV_VC2 $vc2
 
     # ring law at each core point, referred to one current
-    set reference [expr {sqrt($ip0 * ($ip0 + $iv0))}]
+    set reference [expr {sqrt([dict get $core ip_ring] * [dict get $core is_ring])}]
     dict set parameters RING_REF_A $reference
     set laws {}
     foreach record $cores {
         set temp [dict get $record temp]
         set supply [dict get $record supply]
         lassign [ring_pair $cores $rings $temp $supply] ptat sum
-        lassign [power_law [dict get $record ip] $ptat [dict get $record is] $sum $reference] freq exponent
+        lassign [power_law [dict get $record ip_ring] $ptat [dict get $record is_ring] $sum $reference] freq exponent
         lappend laws [dict create temp $temp supply $supply freq $freq exponent $exponent]
     }
     set law0 [at $laws $temp_ref $supply_ref]
@@ -317,6 +319,13 @@ proc model::fit {cores rings procrings wakes temp_ref supply_ref} {
         }
     }
     return $parameters
+}
+
+# I_P and I_V of a core record, from the currents of the two ring copies
+proc model::core_currents {record} {
+    variable ptat_copy
+    set ip [expr {[dict get $record ip_ring] / $ptat_copy}]
+    return [list $ip [expr {[dict get $record is_ring] - $ip}]]
 }
 
 proc model::positive {value what} {

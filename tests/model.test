@@ -16,7 +16,8 @@ proc near {value expected tolerance} {
 }
 
 # Block records made from a known model, with the area ratio of 8. Currents
-# follow I_P = VT ln 8 / R1 and I_V = VBE / R2, and both rings one power law.
+# follow I_P = VT ln 8 / R1 and I_V = VBE / R2, the PTAT ring runs from 2 I_P
+# and the sum ring from I_P + I_V, and both rings follow one power law.
 proc synthetic {} {
     set r1_0 58000.0; set r1_tc1 1.5e-3; set r1_tc2 2e-6
     set r2_0 300000.0; set r2_tc1 1.5e-3; set r2_tc2 2e-6
@@ -34,9 +35,11 @@ proc synthetic {} {
         set vbe [expr {$vbe_0 + $vbe_tc1 * $dt + $vbe_tc2 * $dt * $dt}]
         set ip [expr {[model::thermal_voltage $temp] * log(8) / $r1 * (1 + $ip_vc1 * $dv)}]
         set iv [expr {$vbe / $r2 * (1 + $iv_vc1 * $dv)}]
-        lappend cores [dict create index $index temp $temp supply $supply ip $ip is [expr {$ip + $iv}] vbe $vbe]
+        set ip_ring [expr {2 * $ip}]
+        set is_ring [expr {$ip + $iv}]
+        lappend cores [dict create index $index temp $temp supply $supply ip_ring $ip_ring is_ring $is_ring vbe $vbe]
         set exponent [expr {$exponent_0 + $exponent_tc1 * $dt + $exponent_vc1 * $dv}]
-        foreach current [list $ip [expr {$ip + $iv}]] {
+        foreach current [list $ip_ring $is_ring] {
             set freq [expr {$ring_f * exp($ring_tc1 * $dt + $ring_vc1 * $dv) * pow($current / $ring_ref, $exponent)}]
             lappend rings [dict create index $index temp $temp supply $supply current $current freq $freq]
         }
@@ -118,6 +121,16 @@ test fit-synthetic {the fit gives back the parameters of a known model} -body {
         [near [dict get $p WAKE_VC1] -0.5 1e-7]
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+test core-currents {ring copies of 2.4 and 3.0 uA are I_P 1.2 uA and I_V 1.8 uA} -body {
+    lassign [model::core_currents [dict create ip_ring 2.4e-6 is_ring 3.0e-6]] ip iv
+    list [near $ip 1.2e-6 1e-15] [near $iv 1.8e-6 1e-15]
+} -result {1 1}
+
+test fit-copy {the fit hands its PTAT copy ratio to the model} -body {
+    lassign [synthetic] cores rings procrings wakes
+    dict get [model::fit $cores $rings $procrings $wakes 27 1.8] PTAT_COPY
+} -result 2.0
+
 test fit-missing-ring {a core point without its ring records is refused} -body {
     lassign [synthetic] cores rings procrings wakes
     model::fit $cores [lrange $rings 2 end] $procrings $wakes 27 1.8
@@ -145,7 +158,7 @@ test code-zero {a zero period is refused} -body {
 test block-code {the block code is 4096 f_P / f_S at the core's currents} -body {
     lassign [synthetic] cores rings
     set core [model::at $cores 27 1.8]
-    set ratio [expr {pow([dict get $core ip] / [dict get $core is], 1.02)}]
+    set ratio [expr {pow([dict get $core ip_ring] / [dict get $core is_ring], 1.02)}]
     near [model::block_code $cores $rings 27 1.8] [expr {4096 * $ratio}] 1e-6
 } -result 1
 
