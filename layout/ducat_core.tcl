@@ -496,7 +496,7 @@ set q_nets {e1 e2}
 set chains {
     {2 s2 e2}
     {2 s2 e2 top}
-    {29 vr VSS}
+    {34 vr VSS}
 }
 
 # MIM capacitors: {W L top_plate bottom_plate}

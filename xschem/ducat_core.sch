@@ -302,122 +302,142 @@ C {lab_pin.sym} 900 420 0 0 {name=l214 sig_type=std_logic lab=r1b_1}
 C {lab_pin.sym} 900 480 0 0 {name=l215 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 880 450 0 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 450 0 0 {name=R2_0 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 420 0 0 {name=l217 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 1200 480 0 0 {name=l218 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 1180 450 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {R2 = 29 units, R2/R1 = 29: centres the curvature of the typical die and the mismatch samples at -40 C, rings included} 1140 495 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 420 0 0 {name=l2000 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1200 480 0 0 {name=l2001 sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 1180 450 0 0 {name=l2002 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 450 0 0 {name=R2_1 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 420 0 0 {name=l220 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 1500 480 0 0 {name=l221 sig_type=std_logic lab=r2_2}
-C {lab_pin.sym} 1480 450 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 420 0 0 {name=l2003 sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 1500 480 0 0 {name=l2004 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 1480 450 0 0 {name=l2005 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 450 0 0 {name=R2_2 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 420 0 0 {name=l223 sig_type=std_logic lab=r2_2}
-C {lab_pin.sym} 1800 480 0 0 {name=l224 sig_type=std_logic lab=r2_3}
-C {lab_pin.sym} 1780 450 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 420 0 0 {name=l2006 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 1800 480 0 0 {name=l2007 sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 1780 450 0 0 {name=l2008 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2100 450 0 0 {name=R2_3 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 420 0 0 {name=l226 sig_type=std_logic lab=r2_3}
-C {lab_pin.sym} 2100 480 0 0 {name=l227 sig_type=std_logic lab=r2_4}
-C {lab_pin.sym} 2080 450 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 420 0 0 {name=l2009 sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 2100 480 0 0 {name=l2010 sig_type=std_logic lab=r2_4}
+C {lab_pin.sym} 2080 450 0 0 {name=l2011 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2400 450 0 0 {name=R2_4 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 420 0 0 {name=l229 sig_type=std_logic lab=r2_4}
-C {lab_pin.sym} 2400 480 0 0 {name=l230 sig_type=std_logic lab=r2_5}
-C {lab_pin.sym} 2380 450 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 420 0 0 {name=l2012 sig_type=std_logic lab=r2_4}
+C {lab_pin.sym} 2400 480 0 0 {name=l2013 sig_type=std_logic lab=r2_5}
+C {lab_pin.sym} 2380 450 0 0 {name=l2014 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2700 450 0 0 {name=R2_5 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 420 0 0 {name=l232 sig_type=std_logic lab=r2_5}
-C {lab_pin.sym} 2700 480 0 0 {name=l233 sig_type=std_logic lab=r2_6}
-C {lab_pin.sym} 2680 450 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 420 0 0 {name=l2015 sig_type=std_logic lab=r2_5}
+C {lab_pin.sym} 2700 480 0 0 {name=l2016 sig_type=std_logic lab=r2_6}
+C {lab_pin.sym} 2680 450 0 0 {name=l2017 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3000 450 0 0 {name=R2_6 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 420 0 0 {name=l235 sig_type=std_logic lab=r2_6}
-C {lab_pin.sym} 3000 480 0 0 {name=l236 sig_type=std_logic lab=r2_7}
-C {lab_pin.sym} 2980 450 0 0 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3000 420 0 0 {name=l2018 sig_type=std_logic lab=r2_6}
+C {lab_pin.sym} 3000 480 0 0 {name=l2019 sig_type=std_logic lab=r2_7}
+C {lab_pin.sym} 2980 450 0 0 {name=l2020 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3300 450 0 0 {name=R2_7 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 420 0 0 {name=l238 sig_type=std_logic lab=r2_7}
-C {lab_pin.sym} 3300 480 0 0 {name=l239 sig_type=std_logic lab=r2_8}
-C {lab_pin.sym} 3280 450 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 420 0 0 {name=l2021 sig_type=std_logic lab=r2_7}
+C {lab_pin.sym} 3300 480 0 0 {name=l2022 sig_type=std_logic lab=r2_8}
+C {lab_pin.sym} 3280 450 0 0 {name=l2023 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R2_8 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 670 0 0 {name=l241 sig_type=std_logic lab=r2_8}
-C {lab_pin.sym} 0 730 0 0 {name=l242 sig_type=std_logic lab=r2_9}
-C {lab_pin.sym} -20 700 0 0 {name=l243 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 670 0 0 {name=l2024 sig_type=std_logic lab=r2_8}
+C {lab_pin.sym} 0 730 0 0 {name=l2025 sig_type=std_logic lab=r2_9}
+C {lab_pin.sym} -20 700 0 0 {name=l2026 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 300 700 0 0 {name=R2_9 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 670 0 0 {name=l244 sig_type=std_logic lab=r2_9}
-C {lab_pin.sym} 300 730 0 0 {name=l245 sig_type=std_logic lab=r2_10}
-C {lab_pin.sym} 280 700 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 670 0 0 {name=l2027 sig_type=std_logic lab=r2_9}
+C {lab_pin.sym} 300 730 0 0 {name=l2028 sig_type=std_logic lab=r2_10}
+C {lab_pin.sym} 280 700 0 0 {name=l2029 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R2_10 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 670 0 0 {name=l247 sig_type=std_logic lab=r2_10}
-C {lab_pin.sym} 600 730 0 0 {name=l248 sig_type=std_logic lab=r2_11}
-C {lab_pin.sym} 580 700 0 0 {name=l249 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 670 0 0 {name=l2030 sig_type=std_logic lab=r2_10}
+C {lab_pin.sym} 600 730 0 0 {name=l2031 sig_type=std_logic lab=r2_11}
+C {lab_pin.sym} 580 700 0 0 {name=l2032 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=R2_11 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 670 0 0 {name=l250 sig_type=std_logic lab=r2_11}
-C {lab_pin.sym} 900 730 0 0 {name=l251 sig_type=std_logic lab=r2_12}
-C {lab_pin.sym} 880 700 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 670 0 0 {name=l2033 sig_type=std_logic lab=r2_11}
+C {lab_pin.sym} 900 730 0 0 {name=l2034 sig_type=std_logic lab=r2_12}
+C {lab_pin.sym} 880 700 0 0 {name=l2035 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=R2_12 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 670 0 0 {name=l253 sig_type=std_logic lab=r2_12}
-C {lab_pin.sym} 1200 730 0 0 {name=l254 sig_type=std_logic lab=r2_13}
-C {lab_pin.sym} 1180 700 0 0 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 670 0 0 {name=l2036 sig_type=std_logic lab=r2_12}
+C {lab_pin.sym} 1200 730 0 0 {name=l2037 sig_type=std_logic lab=r2_13}
+C {lab_pin.sym} 1180 700 0 0 {name=l2038 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 700 0 0 {name=R2_13 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 670 0 0 {name=l256 sig_type=std_logic lab=r2_13}
-C {lab_pin.sym} 1500 730 0 0 {name=l257 sig_type=std_logic lab=r2_14}
-C {lab_pin.sym} 1480 700 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 670 0 0 {name=l2039 sig_type=std_logic lab=r2_13}
+C {lab_pin.sym} 1500 730 0 0 {name=l2040 sig_type=std_logic lab=r2_14}
+C {lab_pin.sym} 1480 700 0 0 {name=l2041 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 700 0 0 {name=R2_14 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 670 0 0 {name=l259 sig_type=std_logic lab=r2_14}
-C {lab_pin.sym} 1800 730 0 0 {name=l260 sig_type=std_logic lab=r2_15}
-C {lab_pin.sym} 1780 700 0 0 {name=l261 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 670 0 0 {name=l2042 sig_type=std_logic lab=r2_14}
+C {lab_pin.sym} 1800 730 0 0 {name=l2043 sig_type=std_logic lab=r2_15}
+C {lab_pin.sym} 1780 700 0 0 {name=l2044 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2100 700 0 0 {name=R2_15 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 670 0 0 {name=l262 sig_type=std_logic lab=r2_15}
-C {lab_pin.sym} 2100 730 0 0 {name=l263 sig_type=std_logic lab=r2_16}
-C {lab_pin.sym} 2080 700 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 670 0 0 {name=l2045 sig_type=std_logic lab=r2_15}
+C {lab_pin.sym} 2100 730 0 0 {name=l2046 sig_type=std_logic lab=r2_16}
+C {lab_pin.sym} 2080 700 0 0 {name=l2047 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2400 700 0 0 {name=R2_16 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 670 0 0 {name=l265 sig_type=std_logic lab=r2_16}
-C {lab_pin.sym} 2400 730 0 0 {name=l266 sig_type=std_logic lab=r2_17}
-C {lab_pin.sym} 2380 700 0 0 {name=l267 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 670 0 0 {name=l2048 sig_type=std_logic lab=r2_16}
+C {lab_pin.sym} 2400 730 0 0 {name=l2049 sig_type=std_logic lab=r2_17}
+C {lab_pin.sym} 2380 700 0 0 {name=l2050 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2700 700 0 0 {name=R2_17 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 670 0 0 {name=l268 sig_type=std_logic lab=r2_17}
-C {lab_pin.sym} 2700 730 0 0 {name=l269 sig_type=std_logic lab=r2_18}
-C {lab_pin.sym} 2680 700 0 0 {name=l270 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2700 670 0 0 {name=l2051 sig_type=std_logic lab=r2_17}
+C {lab_pin.sym} 2700 730 0 0 {name=l2052 sig_type=std_logic lab=r2_18}
+C {lab_pin.sym} 2680 700 0 0 {name=l2053 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3000 700 0 0 {name=R2_18 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 670 0 0 {name=l271 sig_type=std_logic lab=r2_18}
-C {lab_pin.sym} 3000 730 0 0 {name=l272 sig_type=std_logic lab=r2_19}
-C {lab_pin.sym} 2980 700 0 0 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3000 670 0 0 {name=l2054 sig_type=std_logic lab=r2_18}
+C {lab_pin.sym} 3000 730 0 0 {name=l2055 sig_type=std_logic lab=r2_19}
+C {lab_pin.sym} 2980 700 0 0 {name=l2056 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3300 700 0 0 {name=R2_19 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 670 0 0 {name=l274 sig_type=std_logic lab=r2_19}
-C {lab_pin.sym} 3300 730 0 0 {name=l275 sig_type=std_logic lab=r2_20}
-C {lab_pin.sym} 3280 700 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3300 670 0 0 {name=l2057 sig_type=std_logic lab=r2_19}
+C {lab_pin.sym} 3300 730 0 0 {name=l2058 sig_type=std_logic lab=r2_20}
+C {lab_pin.sym} 3280 700 0 0 {name=l2059 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 950 0 0 {name=R2_20 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 920 0 0 {name=l277 sig_type=std_logic lab=r2_20}
-C {lab_pin.sym} 0 980 0 0 {name=l278 sig_type=std_logic lab=r2_21}
-C {lab_pin.sym} -20 950 0 0 {name=l279 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 920 0 0 {name=l2060 sig_type=std_logic lab=r2_20}
+C {lab_pin.sym} 0 980 0 0 {name=l2061 sig_type=std_logic lab=r2_21}
+C {lab_pin.sym} -20 950 0 0 {name=l2062 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 300 950 0 0 {name=R2_21 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 920 0 0 {name=l280 sig_type=std_logic lab=r2_21}
-C {lab_pin.sym} 300 980 0 0 {name=l281 sig_type=std_logic lab=r2_22}
-C {lab_pin.sym} 280 950 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 920 0 0 {name=l2063 sig_type=std_logic lab=r2_21}
+C {lab_pin.sym} 300 980 0 0 {name=l2064 sig_type=std_logic lab=r2_22}
+C {lab_pin.sym} 280 950 0 0 {name=l2065 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 950 0 0 {name=R2_22 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 920 0 0 {name=l283 sig_type=std_logic lab=r2_22}
-C {lab_pin.sym} 600 980 0 0 {name=l284 sig_type=std_logic lab=r2_23}
-C {lab_pin.sym} 580 950 0 0 {name=l285 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 920 0 0 {name=l2066 sig_type=std_logic lab=r2_22}
+C {lab_pin.sym} 600 980 0 0 {name=l2067 sig_type=std_logic lab=r2_23}
+C {lab_pin.sym} 580 950 0 0 {name=l2068 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 900 950 0 0 {name=R2_23 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 920 0 0 {name=l286 sig_type=std_logic lab=r2_23}
-C {lab_pin.sym} 900 980 0 0 {name=l287 sig_type=std_logic lab=r2_24}
-C {lab_pin.sym} 880 950 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 920 0 0 {name=l2069 sig_type=std_logic lab=r2_23}
+C {lab_pin.sym} 900 980 0 0 {name=l2070 sig_type=std_logic lab=r2_24}
+C {lab_pin.sym} 880 950 0 0 {name=l2071 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 950 0 0 {name=R2_24 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 920 0 0 {name=l289 sig_type=std_logic lab=r2_24}
-C {lab_pin.sym} 1200 980 0 0 {name=l290 sig_type=std_logic lab=r2_25}
-C {lab_pin.sym} 1180 950 0 0 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 920 0 0 {name=l2072 sig_type=std_logic lab=r2_24}
+C {lab_pin.sym} 1200 980 0 0 {name=l2073 sig_type=std_logic lab=r2_25}
+C {lab_pin.sym} 1180 950 0 0 {name=l2074 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 950 0 0 {name=R2_25 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 920 0 0 {name=l292 sig_type=std_logic lab=r2_25}
-C {lab_pin.sym} 1500 980 0 0 {name=l293 sig_type=std_logic lab=r2_26}
-C {lab_pin.sym} 1480 950 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 920 0 0 {name=l2075 sig_type=std_logic lab=r2_25}
+C {lab_pin.sym} 1500 980 0 0 {name=l2076 sig_type=std_logic lab=r2_26}
+C {lab_pin.sym} 1480 950 0 0 {name=l2077 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 950 0 0 {name=R2_26 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 920 0 0 {name=l295 sig_type=std_logic lab=r2_26}
-C {lab_pin.sym} 1800 980 0 0 {name=l296 sig_type=std_logic lab=r2_27}
-C {lab_pin.sym} 1780 950 0 0 {name=l297 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 920 0 0 {name=l2078 sig_type=std_logic lab=r2_26}
+C {lab_pin.sym} 1800 980 0 0 {name=l2079 sig_type=std_logic lab=r2_27}
+C {lab_pin.sym} 1780 950 0 0 {name=l2080 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2100 950 0 0 {name=R2_27 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 920 0 0 {name=l901 sig_type=std_logic lab=r2_27}
-C {lab_pin.sym} 2100 980 0 0 {name=l902 sig_type=std_logic lab=r2_28}
-C {lab_pin.sym} 2080 950 0 0 {name=l903 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 920 0 0 {name=l2081 sig_type=std_logic lab=r2_27}
+C {lab_pin.sym} 2100 980 0 0 {name=l2082 sig_type=std_logic lab=r2_28}
+C {lab_pin.sym} 2080 950 0 0 {name=l2083 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2400 950 0 0 {name=R2_28 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 920 0 0 {name=l904 sig_type=std_logic lab=r2_28}
-C {lab_pin.sym} 2400 980 0 0 {name=l905 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 950 0 0 {name=l906 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 920 0 0 {name=l2084 sig_type=std_logic lab=r2_28}
+C {lab_pin.sym} 2400 980 0 0 {name=l2085 sig_type=std_logic lab=r2_29}
+C {lab_pin.sym} 2380 950 0 0 {name=l2086 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2700 950 0 0 {name=R2_29 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 920 0 0 {name=l2087 sig_type=std_logic lab=r2_29}
+C {lab_pin.sym} 2700 980 0 0 {name=l2088 sig_type=std_logic lab=r2_30}
+C {lab_pin.sym} 2680 950 0 0 {name=l2089 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 950 0 0 {name=R2_30 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 920 0 0 {name=l2090 sig_type=std_logic lab=r2_30}
+C {lab_pin.sym} 3000 980 0 0 {name=l2091 sig_type=std_logic lab=r2_31}
+C {lab_pin.sym} 2980 950 0 0 {name=l2092 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3300 950 0 0 {name=R2_31 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 920 0 0 {name=l2093 sig_type=std_logic lab=r2_31}
+C {lab_pin.sym} 3300 980 0 0 {name=l2094 sig_type=std_logic lab=r2_32}
+C {lab_pin.sym} 3280 950 0 0 {name=l2095 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3600 950 0 0 {name=R2_32 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 920 0 0 {name=l2096 sig_type=std_logic lab=r2_32}
+C {lab_pin.sym} 3600 980 0 0 {name=l2097 sig_type=std_logic lab=r2_33}
+C {lab_pin.sym} 3580 950 0 0 {name=l2098 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3900 950 0 0 {name=R2_33 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3900 920 0 0 {name=l2099 sig_type=std_logic lab=r2_33}
+C {lab_pin.sym} 3900 980 0 0 {name=l2100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3880 950 0 0 {name=l2101 sig_type=std_logic lab=VSS}
+T {R2 = 34 units, R2/R1 = 34: centres the curvature of the typical die at -40 C at tt, where the mismatch samples run} 1140 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 1200 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l298 sig_type=std_logic lab=e1}
 C {lab_pin.sym} -20 1200 0 0 {name=l299 sig_type=std_logic lab=VSS}
