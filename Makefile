@@ -12,7 +12,7 @@ VVP := build/rtl/ducat_seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all main netlists rtl layout layout-picture extract unit signoff test trim-nominal convergence ring-ratio core-ratio noise crossed plots flow clean
+.PHONY: all main netlists rtl layout layout-picture extract unit signoff test run-minutes trim-nominal trim-nine convergence lock ring-ratio core-ratio noise crossed plots flow clean
 
 all: main
 
@@ -73,11 +73,13 @@ signoff: netlists rtl layout
 	    *) echo "$$config ended with: $$verdict"; status=1 ;; \
 	  esac; \
 	done; \
-	echo "== ring record drift (read from the run's logs, because goals see only row figures)"; \
-	tclsh benches/drift.tcl build/signoff/ducat/spec || status=1; \
 	exit $$status
 
 test: unit signoff
+
+# the start-to-end times of every run folder of the last sign-off, added up
+run-minutes:
+	tclsh benches/run_minutes.tcl build/signoff
 
 # the typical die's transfer line, which the untrimmed error is taken against
 trim-nominal: netlists layout
@@ -91,6 +93,20 @@ trim-nominal: netlists layout
 convergence: netlists layout
 	signoff sim signoff/ducat.toml trim --corner tt,ss_cold --samples 0 --at refine=1,2 -j $(JOBS) --out build/convergence || echo "a row was missed or a run failed; the comparison below needs all four runs"
 	tclsh benches/convergence.tcl build/convergence
+
+# trim bench at nine temperatures, whose worst residual the five-point list
+# must match within 0.1 C
+trim-nine: netlists layout
+	signoff sim signoff/ducat.toml trim --corner tt,ss_cold --samples 0 --at points=9 -j $(JOBS) --out build/trim_nine || echo "a row was missed or a run failed; the comparison below needs both runs"
+	tclsh benches/trim_nine.tcl build/trim_nine
+
+# f_P/f_S of the two rings at 1 C steps across their crossing, where they
+# could lock. LOCK_TEMPS lists the steps, each a run of its own.
+LOCK_TEMPS ?= 18,19,20,21,22,23,24
+LOCK_CORNERS ?= tt,ss_cold
+lock: netlists layout
+	signoff sim benches/diagnostics.toml lock --corner $(LOCK_CORNERS) --at temp=$(LOCK_TEMPS) -j $(JOBS) --out build/lock || echo "a run failed; the report below needs every step"
+	tclsh benches/lock.tcl build/lock
 
 # ring ratio error and core current ratio with the corners' own supplies and
 # temperatures, at the three locked corners

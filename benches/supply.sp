@@ -1,6 +1,6 @@
 Ducat supply bench: code and core currents over 1.62 to 1.98 V at 27 C
 
-* Settings and measurement loop as in the trim bench.
+* Settings, measurement loop and drift bound as in the trim bench.
 * KLU runs the two rings in about 60 % of the time that the default solver takes.
 .option klu
 .param refine=1
@@ -10,7 +10,8 @@ Ducat supply bench: code and core currents over 1.62 to 1.98 V at 27 C
 
 * A second header and core on the same supply, loaded by stopped rings and a
 * comparator, give the core's own currents through ammeters without probing
-* inside the macro.
+* inside the macro. Its PTAT-ring output carries 2 I_P and its sum-ring
+* output I_P + I_V.
 Xheader_probe VDD vdda_probe 0 sleep ducat_header
 Xcore_probe vdda_probe 0 sleep ip_probe is_probe ipc_probe ivc_probe ducat_core
 Vip ip_probe ip_load 0
@@ -30,13 +31,13 @@ compose point_supplies values 0 0 1.62 1.71 1.8 1.89 1.98
 
 * settings, refined together for the convergence run
 let step = 2n / refine
-let settle = 0.5u * refine
-let sum_periods = 4 * refine
-let ptat_periods = 2 * refine
+let sum_periods = 8 * refine
+let ptat_periods = 8 * refine
 let sum_mid = sum_periods / 2 + 1
 let sum_last = sum_periods + 1
 let ptat_mid = ptat_periods / 2 + 1
 let ptat_last = ptat_periods + 1
+let drift_bound = 0.05
 
 let index = 0
 while index lt length(point_temps)
@@ -56,22 +57,31 @@ while index lt length(point_temps)
     option reltol=1e-4 trtol=1
   end
 
-  * The run length follows the PTAT period, which scales roughly as 1/T,
-  * guessed at first and then taken from the last point with 15 % to spare.
-  * A run that gives too few edges is repeated twice as long.
-  let period = 650n * 300 / (temp_c + 273)
-  if index gt 0
-    let period = 1.15e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+  * settling, longer when hot
+  let settle = 0.45u * refine
+  if temp_c gt 0
+    let settle = 0.45u * refine * (1 + temp_c / 125)
   end
-  let tstop = settle + 50n + (ptat_periods + 1) * period
+
+  * run length from the last point, as in the trim bench
+  let period = 380n
+  if index gt 0
+    let period = 1.1e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+    if period lt 1.1e-9 * sum_ns
+      let period = 1.1e-9 * sum_ns
+    end
+  end
+  let tstop = settle + (sum_periods + 1.5) * period
   let found = 0
   let attempt = 0
   let vdd_v = 0
   let sum_ns = 0
   let ptat_ns = 0
   let drift_pct = 0
-  let ip_ua = 0
-  let is_ua = 0
+  let sum_drift = 0
+  let ptat_drift = 0
+  let ip_ring_ua = 0
+  let is_ring_ua = 0
   while found eq 0 and attempt lt 3
     let attempt = attempt + 1
     tran $&step $&tstop
@@ -91,18 +101,18 @@ while index lt length(point_temps)
       let const.ptat_ns = (ptat_first + ptat_second) * 1e9 / const.ptat_periods
 
       * drift between the two halves of each ring's record, in percent
-      let sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
-      let ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
-      let const.drift_pct = sum_drift
-      if ptat_drift gt sum_drift
-        let const.drift_pct = ptat_drift
+      let const.sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
+      let const.ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
+      let const.drift_pct = const.sum_drift
+      if const.ptat_drift gt const.sum_drift
+        let const.drift_pct = const.ptat_drift
       end
 
-      * core currents through the probe's ammeters
-      meas tran ip_a AVG i(Vip) FROM=$&const.settle TO=$&const.tstop
-      meas tran is_a AVG i(Vis) FROM=$&const.settle TO=$&const.tstop
-      let const.ip_ua = ip_a * 1e6
-      let const.is_ua = is_a * 1e6
+      * probe core's outputs: 2 I_P for the PTAT ring and I_P + I_V for the sum ring
+      meas tran ip_ring_a AVG i(Vip) FROM=$&const.settle TO=$&const.tstop
+      meas tran is_ring_a AVG i(Vis) FROM=$&const.settle TO=$&const.tstop
+      let const.ip_ring_ua = ip_ring_a * 1e6
+      let const.is_ring_ua = is_ring_a * 1e6
     else
       let const.tstop = 2 * const.tstop
     end
@@ -114,7 +124,13 @@ while index lt length(point_temps)
     echo "Error: a temperature ring gave too few edges at point $&index"
     quit 1
   end
-  print vdd_v temp_c sum_ns ptat_ns drift_pct ip_ua is_ua
+  print vdd_v temp_c sum_ns ptat_ns drift_pct ip_ring_ua is_ring_ua
+
+  * unsettled record
+  if drift_pct gt drift_bound
+    echo "Error: ring periods still drift at $&temp_c C (point $&index): sum ring $&sum_drift %, PTAT ring $&ptat_drift % between the halves of the record, against $&drift_bound %"
+    quit 1
+  end
   let last_temp = temp_c
   let index = index + 1
 end

@@ -1,16 +1,18 @@
-Ducat trim bench: mean ring periods at nine temperatures
+Ducat trim bench: mean ring periods at five temperatures
 
 * The analog side starts awake at its operating point with the rings stopped,
 * so the core and the ring bias are settled when the rings start at 50 ns.
 * Each code is 4096 times the ratio of the mean ring periods once settled.
 * Settling, period counts, step and tolerance scale together with refine,
-* which the convergence run raises to 2. The supply bench runs the same loop,
+* which the convergence run raises to 2. points = 9 runs the nine-point
+* check of the temperature list. The supply bench runs the same loop,
 * because ngspice's control language has no procedures and a sourced script
 * with its own loops upset its parser inside the loop of a deck.
 * KLU runs the two rings in about 60 % of the time that the default solver takes.
 .option klu
-.param refine=1
+.param refine=1 points=5
 .csparam refine={refine}
+.csparam points={points}
 .param asleep=0 t_wake=1n t_sleep=1 t_tring_on=50n t_tring_off=2 t_pring_on=1 t_pring_off=2
 .include analog_rig.sp
 
@@ -19,18 +21,26 @@ set numdgt=10
 save sum_clk ptat_clk vsup
 
 * temperatures at the corner supply
-compose point_temps values (-40) (-20) 0 25 45 65 85 105 125
+if points eq 9
+  compose point_temps values (-40) (-20) 0 25 45 65 85 105 125
+else
+  compose point_temps values (-40) 25 65 105 125
+end
+if points ne 5 and points ne 9
+  echo "Error: points must be 5 or 9, not $&points"
+  quit 1
+end
 let point_supplies = 0 * point_temps
 
 * settings, refined together for the convergence run
 let step = 2n / refine
-let settle = 0.5u * refine
-let sum_periods = 4 * refine
-let ptat_periods = 2 * refine
+let sum_periods = 8 * refine
+let ptat_periods = 8 * refine
 let sum_mid = sum_periods / 2 + 1
 let sum_last = sum_periods + 1
 let ptat_mid = ptat_periods / 2 + 1
 let ptat_last = ptat_periods + 1
+let drift_bound = 0.05
 
 let index = 0
 while index lt length(point_temps)
@@ -54,22 +64,33 @@ while index lt length(point_temps)
     option reltol=1e-4 trtol=1
   end
 
-  * The run length follows the PTAT period, which scales roughly as 1/T,
-  * guessed at first and then taken from the last point with 15 % to spare.
-  * A run that gives too few edges is repeated twice as long.
-  let period = 650n * 300 / (temp_c + 273)
-  if index gt 0
-    let period = 1.15e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+  * The ring bias takes up to three periods to settle after the rings
+  * start when hot, and one or two when cold.
+  let settle = 0.45u * refine
+  if temp_c gt 0
+    let settle = 0.45u * refine * (1 + temp_c / 125)
   end
-  let tstop = settle + 50n + (ptat_periods + 1) * period
+
+  * The run length follows the slower ring. The first guess covers the PTAT
+  * ring at ss_cold, -40 C. The sum ring's period hardly moves with
+  * temperature and the PTAT ring's scales roughly as 1/T, so later guesses
+  * come from the last point with 10 % to spare. A run that gives too few
+  * edges is repeated twice as long.
+  let period = 380n
+  if index gt 0
+    let period = 1.1e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+    if period lt 1.1e-9 * sum_ns
+      let period = 1.1e-9 * sum_ns
+    end
+  end
+  let tstop = settle + (sum_periods + 1.5) * period
   let found = 0
   let attempt = 0
-  let vdd_v = 0
   let sum_ns = 0
   let ptat_ns = 0
   let drift_pct = 0
-  let ip_ua = 0
-  let is_ua = 0
+  let sum_drift = 0
+  let ptat_drift = 0
   while found eq 0 and attempt lt 3
     let attempt = attempt + 1
     tran $&step $&tstop
@@ -84,16 +105,15 @@ while index lt length(point_temps)
     meas tran ptat_second TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_last
     if sum_first gt 0 and sum_second gt 0 and ptat_first gt 0 and ptat_second gt 0
       let const.found = 1
-      let const.vdd_v = v(vsup)[0]
       let const.sum_ns = (sum_first + sum_second) * 1e9 / const.sum_periods
       let const.ptat_ns = (ptat_first + ptat_second) * 1e9 / const.ptat_periods
 
       * drift between the two halves of each ring's record, in percent
-      let sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
-      let ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
-      let const.drift_pct = sum_drift
-      if ptat_drift gt sum_drift
-        let const.drift_pct = ptat_drift
+      let const.sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
+      let const.ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
+      let const.drift_pct = const.sum_drift
+      if const.ptat_drift gt const.sum_drift
+        let const.drift_pct = const.ptat_drift
       end
     else
       let const.tstop = 2 * const.tstop
@@ -107,6 +127,13 @@ while index lt length(point_temps)
     quit 1
   end
   print temp_c sum_ns ptat_ns drift_pct
+
+  * A record whose halves still differ is not settled, and its code would
+  * carry more than the 0.05 % of simulation error that the residual allows.
+  if drift_pct gt drift_bound
+    echo "Error: ring periods still drift at $&temp_c C (point $&index): sum ring $&sum_drift %, PTAT ring $&ptat_drift % between the halves of the record, against $&drift_bound %"
+    quit 1
+  end
   let last_temp = temp_c
   let index = index + 1
 end

@@ -3,9 +3,13 @@
 source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval trim {
-    # worst-case counting error once both trim points round against us
+    # worst-case counting error once both trim points round against us, in
+    # counts of the 13-bit code at W = 12
     variable count_error 3.6
 
+    # the bench's temperature lists, and the nine-point check of the five
+    variable five {-40 25 65 105 125}
+    variable nine {-40 -20 0 25 45 65 85 105 125}
 }
 
 # Code that the counters give for a window of 2^bits sum-ring periods
@@ -30,6 +34,24 @@ proc trim::points {records bits} {
             [code [dict get $record sum_ns] [dict get $record ptat_ns] $bits]]
     }
     return $points
+}
+
+# A run must hold one of the bench's temperature lists, in order
+proc trim::check_temperatures {points} {
+    variable five
+    variable nine
+    set temperatures [lmap point $points {expr {double([lindex $point 0])}}]
+    foreach list [list $five $nine] {
+        if {$temperatures == [lmap t $list {expr {double($t)}}]} {
+            return [llength $list]
+        }
+    }
+    error "the run holds the temperatures {$temperatures}, not {$five} or {$nine}"
+}
+
+# The points at the given temperatures
+proc trim::select {points temperatures} {
+    return [lmap temperature $temperatures {list $temperature [at $points $temperature]}]
 }
 
 proc trim::at {points temperature} {
@@ -74,6 +96,19 @@ proc trim::residual {points low high} {
     return [expr {[worst_error $points $line] + $count_error / [lindex $line 0]}]
 }
 
+# Worst residual over the nine temperatures and over the five that the bench
+# keeps, both from one nine-point run, and the nine less the five, in C
+proc trim::nine_against_five {points} {
+    variable five
+    variable nine
+    if {[check_temperatures $points] != [llength $nine]} {
+        error "the run holds [llength $points] temperatures, not nine"
+    }
+    set all [residual $points 25 105]
+    set kept [residual [select $points $five] 25 105]
+    return [list $all $kept [expr {$all - $kept}]]
+}
+
 # Peak-to-peak spread of a list of numbers
 proc trim::spread {values} {
     if {[llength $values] < 2} {
@@ -108,7 +143,9 @@ proc trim::drift {records} {
 }
 
 # Supply bench: code shift in C, and the spreads of the core's I_P and of
-# I_P/(I_P + I_V) in percent of their means. Records at 27 C carry the supply
+# I_P/(I_P + I_V) in percent of their means. The core's PTAT-ring output
+# carries 2 I_P and its sum-ring output I_P + I_V, and a constant factor
+# leaves a relative spread unchanged. Records at 27 C carry the supply
 # sweep, those at 25 and 105 C the slope.
 proc trim::supply {records bits} {
     set slope_points {}
@@ -120,13 +157,13 @@ proc trim::supply {records bits} {
         set value [code [dict get $record sum_ns] [dict get $record ptat_ns] $bits]
         if {$temperature == 27} {
             lappend codes $value
-            set ip [dict get $record ip_ua]
-            set is [dict get $record is_ua]
-            if {$ip <= 0 || $is <= 0} {
-                error "the core current is not positive: I_P $ip uA, I_P + I_V $is uA"
+            set ptat [dict get $record ip_ring_ua]
+            set sum [dict get $record is_ring_ua]
+            if {$ptat <= 0 || $sum <= 0} {
+                error "the core current is not positive: 2 I_P $ptat uA, I_P + I_V $sum uA"
             }
-            lappend currents $ip
-            lappend ratios [expr {double($ip) / $is}]
+            lappend currents $ptat
+            lappend ratios [expr {double($ptat) / $sum}]
         } else {
             lappend slope_points [list $temperature $value]
         }

@@ -11,7 +11,7 @@ proc near {value expected {tolerance 1e-6}} {
 # one record, with the PTAT period set from the code wanted at W = 12
 proc record {vdd temperature code current {sum 2.2}} {
     dict create vdd_v $vdd temp_c $temperature sum_ns 250.0 \
-        ptat_ns [expr {4096 * 250.0 / $code}] ip_ua $current is_ua $sum
+        ptat_ns [expr {4096 * 250.0 / $code}] ip_ring_ua $current is_ring_ua $sum
 }
 
 proc sweep {codes currents {sums {2.2 2.2 2.2 2.2 2.2}}} {

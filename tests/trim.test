@@ -113,4 +113,69 @@ test trim-drift-5 {drift from a log} -body {
     trim::drift [figures::records $found {temp_c sum_ns ptat_ns drift_pct}]
 } -result 0.004
 
+# the 13-bit code at W = 12
+test trim-code-5 {rings at the same frequency give 4096, above 12 bits} -body {
+    trim::code 200 200 12
+} -result 4096.0
+
+test trim-residual-7 {the counting error is 3.6 counts at 12.3 codes/C} -body {
+    set points {{-40 3296.0} {25 4095.5} {105 5079.5} {125 5325.5}}
+    near [trim::residual $points 25 105] [expr {3.6 / 12.3}]
+} -result 1
+
+# temperature lists
+proc line_points {temperatures} {
+    lmap t $temperatures {list $t [expr {4095.5 + 12.3 * ($t - 25)}]}
+}
+
+test trim-list-1 {the five-point list is accepted} -body {
+    trim::check_temperatures [line_points {-40 25 65 105 125}]
+} -result 5
+
+test trim-list-2 {the nine-point list is accepted} -body {
+    trim::check_temperatures [line_points {-40 -20 0 25 45 65 85 105 125}]
+} -result 9
+
+test trim-list-3 {a run cut short after four points is refused} -body {
+    trim::check_temperatures [line_points {-40 25 65 105}]
+} -returnCodes error -match glob -result {the run holds the temperatures*}
+
+test trim-list-4 {the old nine-point list with 27 C is refused} -body {
+    trim::check_temperatures [line_points {-40 -20 0 27 45 65 85 105 125}]
+} -returnCodes error -match glob -result {the run holds the temperatures*}
+
+# nine points against their own five
+proc bent {offsets} {
+    set points [line_points {-40 -20 0 25 45 65 85 105 125}]
+    dict for {temperature codes} $offsets {
+        set index [lsearch -index 0 $points $temperature]
+        lset points $index 1 [expr {[lindex $points $index 1] + $codes}]
+    }
+    return $points
+}
+
+test trim-nine-1 {a bend at -20 C only is seen by nine points alone} -body {
+    lassign [trim::nine_against_five [bent {-20 24.6}]] all kept difference
+    list [near $all [expr {2.0 + 3.6 / 12.3}]] [near $kept [expr {3.6 / 12.3}]] [near $difference 2.0]
+} -result {1 1 1}
+
+test trim-nine-2 {a larger bend at -40 C than at -20 C gives no difference} -body {
+    lassign [trim::nine_against_five [bent {-40 -24.6 -20 12.3}]] all kept difference
+    list [near $all [expr {2.0 + 3.6 / 12.3}]] [near $difference 0.0]
+} -result {1 1}
+
+test trim-nine-3 {a larger bend at -20 C than at -40 C gives its excess} -body {
+    lassign [trim::nine_against_five [bent {-40 -12.3 -20 24.6}]] all kept difference
+    list [near $kept [expr {1.0 + 3.6 / 12.3}]] [near $difference 1.0]
+} -result {1 1}
+
+test trim-nine-4 {a five-point run is refused} -body {
+    trim::nine_against_five [line_points {-40 25 65 105 125}]
+} -returnCodes error -result {the run holds 5 temperatures, not nine}
+
+test trim-nine-5 {the script fails on a run folder without the nine-point logs} -body {
+    set script [file join [file dirname [file normalize [info script]]] .. benches trim_nine.tcl]
+    exec [info nameofexecutable] $script [file join $cases no_such_run]
+} -returnCodes error -match glob -result {tt: no log at *}
+
 cleanupTests
