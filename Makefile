@@ -122,8 +122,12 @@ noise: netlists layout
 
 # each block's shortest bench at the crossed corners
 CROSSED := ss_cold_nominal,ss_hot,ff_cold,ff_hot_low_supply,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ss_low_rc,ff_high_rc
+# The supply bench sets its own supply and temperature, so it runs once for
+# each process and R and C of the crossings.
+CROSSED_SUPPLY := ss_cold_nominal,ff_cold,ff_hot_low_supply,sf_cold_low,fs_cold_low,ss_low_rc,ff_high_rc
 crossed: netlists rtl layout
 	signoff sim benches/diagnostics.toml startup sleep procring ring_point wake --corner $(CROSSED) -j $(JOBS) --out build/crossed
+	signoff sim benches/diagnostics.toml supply --corner $(CROSSED_SUPPLY) -j $(JOBS) --out build/crossed_supply
 
 # the sequencer through the stock OpenROAD flow, into build/flow
 flow:

@@ -1,8 +1,9 @@
 // Model parameter sets for the logic bench's slowest and fastest rings
 //
 // Copied from model_params.svh, which the model bench wrote in its run folders
-// at ss_cold and at ff_hot (signoff sim of the model bench on 2026-12-20, on
-// the analog circuits of commit 4d181b3, PTAT ring on its 2:1 copy), with
+// at ss_cold and at ff_hot (signoff sim of the model bench on 2026-12-21, on
+// the analog circuits of commit 77d96e4, PTAT ring on its 2:1 copy and R2 of
+// 34 units), with
 // TEMP_C moved to the end of the range where the rings run slowest (-40 C) or
 // fastest (125 C). They are stimulus for the sequencer's bench only. The model
 // bench never reads them and fits its own parameters from block runs on every
@@ -16,40 +17,40 @@
   .REF_TEMP_C(27), \
   .REF_VDD(1.62), \
   .PTAT_COPY(2), \
-  .R1_OHM(48706.90618), \
-  .R2_OHM(641926.9445), \
+  .R1_OHM(48706.68564), \
+  .R2_OHM(744134.5023), \
   .VBE_V(0.686252), \
-  .R1_TC1(0.0003493827787), \
-  .R1_TC2(1.659458155e-06), \
-  .R2_TC1(0.0008749818805), \
-  .R2_TC2(2.338788603e-06), \
-  .VBE_TC1(-0.001814286765), \
-  .VBE_TC2(-7.33485742e-07), \
-  .IP_VC1(0.01432596282), \
-  .IP_VC2(-0.006917716902), \
-  .IV_VC1(0.004975861227), \
-  .IV_VC2(-0.002814891033), \
-  .RING_REF_A(2.190829306e-06), \
-  .RING_F_HZ(3918175.993), \
-  .RING_EXPONENT(0.9495947584), \
-  .RING_F_TC1(0.00156548144), \
-  .RING_F_TC2(-2.561942312e-06), \
-  .RING_EXP_TC1(9.459490034e-05), \
-  .RING_EXP_TC2(1.60794937e-06), \
-  .RING_F_VC1(-0.03935658274), \
-  .RING_F_VC2(-0.5185523631), \
-  .RING_EXP_VC1(0.157706864), \
-  .RING_EXP_VC2(-0.1398218621), \
+  .R1_TC1(0.0003495886979), \
+  .R1_TC2(1.657304613e-06), \
+  .R2_TC1(0.0008224250924), \
+  .R2_TC2(2.059514334e-06), \
+  .VBE_TC1(-0.001814303713), \
+  .VBE_TC2(-7.332991714e-07), \
+  .IP_VC1(0.01433847556), \
+  .IP_VC2(-0.006987561191), \
+  .IV_VC1(0.004789194132), \
+  .IV_VC2(-0.002510059818), \
+  .RING_REF_A(2.115532855e-06), \
+  .RING_F_HZ(3790179.3), \
+  .RING_EXPONENT(0.9494310922), \
+  .RING_F_TC1(0.001561220144), \
+  .RING_F_TC2(-2.622874768e-06), \
+  .RING_EXP_TC1(9.625971106e-05), \
+  .RING_EXP_TC2(1.694673434e-06), \
+  .RING_F_VC1(-0.04477672949), \
+  .RING_F_VC2(-0.514091994), \
+  .RING_EXP_VC1(0.1532069309), \
+  .RING_EXP_VC2(-0.1221949479), \
   .PROC_F_HZ(18719400), \
   .PROC_F_TC1(0.0006998407915), \
   .PROC_F_TC2(-1.202010558e-06), \
   .PROC_F_VC1(1.46050817), \
   .PROC_F_VC2(-0.8431688982), \
-  .WAKE_NS(1524.47), \
-  .WAKE_TC1(-0.006635121611), \
-  .WAKE_TC2(1.552100036e-05), \
-  .WAKE_VC1(-2.457913585), \
-  .WAKE_VC2(1.631405251)
+  .WAKE_NS(1494.47), \
+  .WAKE_TC1(-0.006362072155), \
+  .WAKE_TC2(1.480425036e-05), \
+  .WAKE_VC1(-2.400414752), \
+  .WAKE_VC2(1.625044137)
 
 // fastest rings: ff_hot, 125 C
 `define DUCAT_FAST_VDD 1.98
@@ -58,37 +59,37 @@
   .REF_TEMP_C(27), \
   .REF_VDD(1.98), \
   .PTAT_COPY(2), \
-  .R1_OHM(38775.13438), \
-  .R2_OHM(522462.5713), \
+  .R1_OHM(38774.99461), \
+  .R2_OHM(605431.5321), \
   .VBE_V(0.683287), \
-  .R1_TC1(0.0004098477636), \
-  .R1_TC2(1.02306197e-06), \
-  .R2_TC1(0.0009623669746), \
-  .R2_TC2(2.266646464e-06), \
+  .R1_TC1(0.0004098735373), \
+  .R1_TC2(1.023238103e-06), \
+  .R2_TC1(0.0009044006257), \
+  .R2_TC2(1.977940111e-06), \
   .VBE_TC1(-0.00182265697), \
   .VBE_TC2(-7.129551099e-07), \
-  .IP_VC1(0.007960310194), \
-  .IP_VC2(-0.003949559914), \
-  .IV_VC1(0.002729308654), \
-  .IV_VC2(-0.002182974929), \
-  .RING_REF_A(2.734257746e-06), \
-  .RING_F_HZ(6285450.551), \
-  .RING_EXPONENT(1.036523187), \
-  .RING_F_TC1(0.0005133509388), \
-  .RING_F_TC2(-1.464398654e-06), \
-  .RING_EXP_TC1(0.0004713621964), \
-  .RING_EXP_TC2(1.92768757e-07), \
-  .RING_F_VC1(-0.5236468785), \
-  .RING_F_VC2(-0.4824986484), \
-  .RING_EXP_VC1(0.0778524), \
-  .RING_EXP_VC2(-0.1620549794), \
+  .IP_VC1(0.007950268567), \
+  .IP_VC2(-0.004005173082), \
+  .IV_VC1(0.002559721502), \
+  .IV_VC2(-0.002324533416), \
+  .RING_REF_A(2.641780089e-06), \
+  .RING_F_HZ(6065525.114), \
+  .RING_EXPONENT(1.035191403), \
+  .RING_F_TC1(0.0004987200977), \
+  .RING_F_TC2(-1.475032714e-06), \
+  .RING_EXP_TC1(0.0004675813832), \
+  .RING_EXP_TC2(3.240905525e-07), \
+  .RING_F_VC1(-0.5258151776), \
+  .RING_F_VC2(-0.4761497962), \
+  .RING_EXP_VC1(0.06660779437), \
+  .RING_EXP_VC2(-0.1768673248), \
   .PROC_F_HZ(53408100), \
   .PROC_F_TC1(0.000103015363), \
   .PROC_F_TC2(-2.725099971e-07), \
   .PROC_F_VC1(0.7215849833), \
   .PROC_F_VC2(-0.6733586356), \
   .WAKE_NS(517.797), \
-  .WAKE_TC1(-0.001960413264), \
-  .WAKE_TC2(-5.654253719e-05), \
-  .WAKE_VC1(-1.061639416), \
-  .WAKE_VC2(0.8896969005)
+  .WAKE_TC1(-0.001920033285), \
+  .WAKE_TC2(-5.695457779e-05), \
+  .WAKE_VC1(-1.094438138), \
+  .WAKE_VC2(0.7074339412)
