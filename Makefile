@@ -101,12 +101,14 @@ trim-nine: netlists layout
 	tclsh benches/trim_nine.tcl build/trim_nine
 
 # f_P/f_S of the two rings at 1 C steps across their crossing, where they
-# could lock. LOCK_TEMPS lists the steps, each a run of its own.
-LOCK_TEMPS ?= 18,19,20,21,22,23,24
-LOCK_CORNERS ?= tt,ss_cold
+# could lock, each step a run in a folder of its own
+LOCK_TT_TEMPS ?= -5 -4 -3 -2 -1
+LOCK_SS_COLD_TEMPS ?= 0 1 2 3 4
+LOCK_STEPS := $(foreach t,$(LOCK_TT_TEMPS),tt/$(t)) $(foreach t,$(LOCK_SS_COLD_TEMPS),ss_cold/$(t))
 lock: netlists layout
-	signoff sim benches/diagnostics.toml lock --corner $(LOCK_CORNERS) --at temp=$(LOCK_TEMPS) -j $(JOBS) --out build/lock || echo "a run failed; the report below needs every step"
-	tclsh benches/lock.tcl build/lock
+	@mkdir -p build/lock_logs
+	printf '%s\n' $(LOCK_STEPS) | xargs -P $(JOBS) -I{} sh -c 'corner=$${0%/*}; temp=$${0#*/}; signoff sim benches/diagnostics.toml lock --corner $$corner --at temp=$$temp --out build/lock/$${corner}_$$temp > build/lock_logs/$${corner}_$$temp.log 2>&1 || echo "step $$0 failed"' {}
+	tclsh benches/lock.tcl build/lock/*
 
 # ring ratio error and core current ratio with the corners' own supplies and
 # temperatures, at the three locked corners

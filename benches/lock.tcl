@@ -3,14 +3,18 @@
 
 source [file join [file dirname [info script]] .. tcl lock.tcl]
 
-if {$argc != 1} {
-    puts stderr "usage: tclsh benches/lock.tcl RUN_FOLDER"
+if {$argc < 1} {
+    puts stderr "usage: tclsh benches/lock.tcl RUN_FOLDER ..."
     exit 2
 }
-set folders [glob -nocomplain -type d -directory [file join [lindex $argv 0] spec lock] *]
-if {![llength $folders]} {
-    puts stderr "no locking runs under [lindex $argv 0]"
-    exit 1
+set folders {}
+foreach run $argv {
+    set found [glob -nocomplain -type d -directory [file join $run spec lock] *]
+    if {![llength $found]} {
+        puts stderr "no locking runs under $run"
+        exit 1
+    }
+    lappend folders {*}$found
 }
 
 # runs by corner, from folder names such as tt_temp_20.0

@@ -2,18 +2,20 @@ Ducat datasheet
 ===============
 
 Ducat is a duty-cycled temperature and process monitor macro for SKY130. On
-each rising edge of ``en`` it powers its analog side, returns a 12-bit
+each rising edge of ``en`` it powers its analog side, returns a 13-bit
 temperature code and a 10-bit process code, and powers the analog side down
-again. The temperature code is the count of a PTAT-current ring oscillator
-over 2^W periods of a second ring that runs from the PTAT current plus a
-VBE/R current, so it follows
+again. The temperature code is the count of a ring oscillator running from
+twice the PTAT current over 2^W periods of a matched ring that runs from the
+PTAT current plus a VBE/R current, so it follows
 
-    D_T = 2^W f_P / f_S  ~  2^W I_P / (I_P + I_V)
+    D_T = 2^W f_P / f_S  ~  2^W 2 I_P / (I_P + I_V)
 
 with I_P = VT ln(8)/R1 from a self-biased delta-VBE core and I_V = VBE/R2.
-Ring capacitance, thresholds and the resistor's value cancel to first order.
-The code rises with temperature by about 6.2 codes per C at W = 12 and must be
-trimmed at two temperatures. The process code is the count of a plain
+Ring capacitance, thresholds and the resistor's value cancel to first order,
+and because both rings run at the same current near 20 C, so does most of
+the part of each ring period that does not scale with its current. The code
+rises with temperature by about 13 codes per C at W = 12 and must be trimmed
+at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
 Unless said otherwise, every figure below comes from the whole sign-off run
@@ -50,9 +52,9 @@ Pins
    * - window[3:0]
      - in
      - window exponent W, sampled at the start and clamped to 4..12
-   * - tcode[11:0]
+   * - tcode[12:0]
      - out
-     - PTAT-ring count over 2^W sum-ring periods, saturating at 4095
+     - PTAT-ring count over 2^W sum-ring periods, saturating at 8191
    * - pcode[9:0]
      - out
      - process-ring count over 64 clk periods, saturating at 1023
@@ -65,7 +67,9 @@ Pins
 
 All outputs change on the rising edge of clk, except that a low ``rst_n``
 clears them at once. A low ``en`` or ``rst_n`` also powers the analog side
-down at once, without clk.
+down at once, without clk. The sequencer starts on the level of ``en`` once it
+has passed the synchroniser, not on an edge, so a ``rst_n`` released while
+``en`` is already high starts a conversion, just as a rising ``en`` does.
 
 Operating conditions
 --------------------
@@ -100,8 +104,10 @@ Conversion sequence
    is up. The sequencer waits for it through a second synchroniser. If it has
    not come 128 clk periods (16 us) after the edge, error is raised and the
    macro goes back to sleep.
-#. After bias-ready the bias settles for 8 clk periods (1 us). Then both
-   temperature rings start, and the PTAT ring is counted over 2^W sum-ring
+#. After bias-ready the bias settles for 32 clk periods (4 us), because
+   bias-ready only says that the PTAT current has passed a quarter of the
+   VBE/R current, and the core can still be in its start-up overshoot then.
+   Then both temperature rings start, and the PTAT ring is counted over 2^W sum-ring
    periods. Start and stop of the count pass the same synchroniser, so the
    count is exact to one PTAT period. If the count has not closed
    2^(W+3) + 64 clk periods after the rings started, error is raised.

@@ -40,9 +40,10 @@ and says where that row is still unmet.
        working macro (tcode is 23 to 40), and a band against 2^W passes a sum
        ring wired to I_V alone.
      - serious
-     - done needs the measured f_P/f_S in 0.3 to 0.7, tcode within 2 counts of
-       64 f_P/f_S and pcode within 2 counts of 8 us times the measured process
-       ring frequency, all from the same run.
+     - done needs the measured f_P/f_S in 0.6 to 1.4 (0.3 to 0.7 before the
+       PTAT ring moved to a 2:1 copy), tcode within 2 counts of 64 f_P/f_S
+       and pcode within 2 counts of 8 us times the measured process ring
+       frequency, all from the same run.
      - function_tt and function (macro bench)
    * - R4
      - Active bench in the process phase. Minimum-length inverters draw 63 to
@@ -149,14 +150,10 @@ and says where that row is still unmet.
      - Settling, period count, tolerance and step are chosen by a recorded
        convergence run so that the code's simulation error stays within
        0.05 %, and a run whose successive periods still drift beyond that
-       is not taken as settled. The benches print that drift rather than
-       stop, so that the residual rows are still measured, and the drift is
-       judged after the run.
+       is not taken as settled (see R18 for how that is enforced).
      - the convergence run (``make convergence``) in the design failure
-       notes, and the drift of the trim and supply benches
-       (worst_drift_pct), which signoff's goals cannot read in this
-       configuration and benches/drift.tcl prints after every whole run.
-       Pending while it exceeds 0.05 % (0.137 % in the last run).
+       notes, and the trim and supply benches themselves, which stop with
+       an error on a record whose halves differ by more than 0.05 %
    * - R14
      - Wake at ss_cold, -40 C, for any conversion after the first of a
        burst. After 1 us of sleep the start-up node kept up to 0.6 V and
@@ -166,3 +163,55 @@ and says where that row is still unmet.
        wake bench wakes the macro from zero state, after 1 us and after
        100 us of sleep, and takes the worst.
      - wake and wake_stretch at every corner and both temperature ends
+   * - R15
+     - Supply bench at every corner, 27 C: the code moved 8.60 / 7.95 /
+       9.15 C (tt / ss_cold / ff_hot) against 1.5 C while the core's own
+       I_P/(I_P + I_V) moved only 0.10 to 0.14 %. Trim bench at ss_cold:
+       the -40 C code lay 5.05 C under the trim line (residual 5.64 C).
+     - serious
+     - Each stage delay holds a part that does not scale with 1/I, and the
+       PTAT ring ran at half the sum ring's current, so that part did not
+       cancel. The PTAT ring now runs from two units of the core's cascoded
+       I_P copy, so both rings run at the same current near 20 C, and
+       tcode has 13 bits.
+     - supply_shift and residual at every corner, residual_mismatch
+   * - R16
+     - The R15 fix at the temperature where f_P = f_S. Two rings at the
+       same frequency on one VDDA can pull each other into lock, which
+       flattens the code there, and the trim and supply benches time only
+       four periods.
+     - serious
+     - Each ring keeps its own bias branch from its own cascoded copy.
+     - the locking run (``make lock``) in the design failure notes
+   * - R17
+     - Macro at ss_cold, 125 C. bias_ready only says that I_P has passed
+       I_V/4; it rose 1.11 us after en while the drawn core reached 1 % of
+       its final current 3.63 us after its supply rose, so the rings
+       started about 1.6 us before the bias had settled.
+     - moderate
+     - The sequencer waits 32 clk periods (4 us) after bias_ready before it
+       starts the rings. The macro bench compares f_P/f_S over the two
+       halves of its window.
+     - function_tt and function (macro bench), the logic bench's phase
+       timing
+   * - R18
+     - Every trim run: the halves of a record drifted by up to 0.137 %
+       against 0.05 %, the two goals meant to bound it were never measured
+       in a configuration of kind models, and CI took 44 to 63 minutes on
+       8 cores (about 280 run-minutes).
+     - serious
+     - The trim and supply benches stop with an error on a run whose
+       halves differ by more than 0.05 %. Four periods of each ring a point,
+       five temperature points, and the goals removed.
+     - the benches themselves, the convergence run and the nine-point
+       comparison in the design failure notes, and the wall time and
+       run-minutes that .ci/run prints
+   * - R19
+     - ss, 1.62 V, -40 C operating point of the drawn core: the replica's
+       upper device MN3B sits 1.4 VT into triode, and MP1B, MNA and MP2B
+       keep 0.4 to 0.8 VT against the 4 VT of the plan.
+     - moderate
+     - Not fixed. A lower cascode bias that met the headroom started in
+       5.7 us, over the 4 us limit.
+     - supply_shift at ss_cold, core_startup, and the pending list
+       (core_headroom)

@@ -346,8 +346,14 @@ Ring bias settles in three periods when hot
    there, which is the 0.076 % drift at 125 C in the convergence run. With
    0.9 us of settling the worst drift fell to 0.035 % at tt but stayed at
    0.066 % at ff_hot, 105 C (signoff sim of the trim bench at tt and
-   ff_hot), for about a fifth more run time, so the settling stays at
-   0.5 us and the drift goals stay pending.
+   ff_hot), for about a fifth more run time, so the settling stayed at
+   0.5 us and the drift goals stayed pending. With the 2:1 copy the first
+   period after the start is short by 0.3 % at 25 C, 0.76 % at 105 C and
+   0.9 % (PTAT ring) at 125 C, the second by 0.08 to 0.23 % and the third
+   by up to 0.09 %, while at -40 C the first period is already within the
+   scatter (tt). The trim and supply benches now start timing 0.45 us into
+   each run below 0 C and 0.45 us times (1 + T/125 C) above, so 0.9 us at
+   125 C (the rings start at 50 ns).
 
 Untrimmed spread set by the core's pair offset
    Over the trim bench's 30 samples the codes at 25 C spread by 49 C peak
@@ -487,4 +493,80 @@ Drift goals never measured
    with a reason that says so, and benches/drift.tcl, run by make test after
    signoff, reads the worst drift of every trim and supply run from its log
    and prints it against the bound (clean-clone run of 36626a3: 0.137 % on
-   the trim bench and 0.092 % on the supply bench, both at ff_hot).
+   the trim bench and 0.092 % on the supply bench, both at ff_hot). Since
+   then the goals, their pending row and benches/drift.tcl have gone. The
+   trim and supply benches stop with an Error line and a non-zero exit on a
+   record whose halves differ by more than 0.05 %, so the rows that they
+   feed fail with them (see the next entries).
+
+Rings at one current left the corners' curvature apart
+   With the PTAT ring on two units of the core's I_P copy, both rings run at
+   the same current near 20 C and f_P/f_S spans 0.81 to 1.35 over -40 to
+   125 C. The supply shift fell from 8 to 9 C to about 0.65 C at every
+   corner, but the curvature left after the trim at 25 and 105 C did not
+   close. At R2 of 29 units the -40 C code lay -1.16 / +2.23 / +3.67 C off
+   the trim line at ss_cold / tt / ff_hot (trim bench at nine points, drawn
+   core extracted, commit 4d181b3). The core alone with the rings' input
+   diodes as loads bends the code by -1.44 / -1.02 / -1.08 C there
+   (``core_ratio``, schematic), so the rings add +0.3 / +3.3 / +4.8 C. At
+   -40 C the two ring currents part by about 19 %, and the part of a stage's
+   delay that does not scale with 1/I moves with process, supply and
+   temperature, so it does not cancel there. R2 moves every corner by about
+   the same amount, so no R2 brings all three within 2.5 C with the counting
+   error (about 2.6 C at best, near 32.5 units). The comparator ring of the
+   earlier entry would hold this, but it costs four times the simulation
+   time, and the trim bench cannot afford it (see the CI entry below).
+
+R2/R1 set again for the 2:1 copy
+   R2 of 29 units centred the mismatch samples with the 1:1 copy. With the
+   2:1 copy the typical die read +2.23 C at -40 C, and 33 units brought it
+   to +0.47 C (-2.49 C at ss_cold and +1.96 C at ff_hot, five-point trim
+   runs on 2026-12-20). One unit moves the -40 C code by about -0.33 to
+   -0.44 C, less than the -0.56 C of the 1:1 copy. R2 is now 34 units,
+   which puts the typical die at +0.14 C at -40 C and its residual at
+   0.42 C with counting (signoff sim of the trim bench at tt, commit
+   77d96e4), because the 30 mismatch samples of residual_mismatch run at
+   tt and scatter about the typical die. The residual row then stays
+   missed at ss_cold.
+
+Model bench read the PTAT ring's copy as I_P
+   The model bench's core run prints the current into each ring, and with
+   the 2:1 copy the PTAT ring's current is 2 I_P. The fit took it for I_P,
+   which would have halved R1 and taken I_P from I_V. The core records now
+   carry ip_ring and is_ring, the fit divides ip_ring by the copy ratio
+   (PTAT_COPY), and the model runs the PTAT ring from PTAT_COPY I_P. This
+   was found by reading the fit before its first run.
+
+Macro bench band for the 1:1 copy
+   The macro bench still asked for f_P/f_S within 0.3 to 0.7, which the 2:1
+   copy puts out of reach (0.80 at ss_cold and 1.38 at ff_hot). The band is
+   now 0.6 to 1.4, and the bench also times both rings over each half of its
+   window, whose ratios must agree within 0.2 % so that a ring started on an
+   unsettled bias fails it.
+
+Half-records of four periods differ by the rings' pull
+   With both rings near one frequency each ring's period is modulated at
+   the beat of the two rings by up to 0.04 % (scratch run of the trim
+   circuit, 20 to 30 periods of each ring, reltol 1e-4 and trtol 1). At
+   ss_cold, -40 C the sum ring's periods scatter by 385 ppm (one sigma)
+   against 240 ppm at tt, and reltol 1e-5 leaves 364 ppm, so the scatter is
+   the circuit's and not the integrator's. Halves of two periods differed
+   by up to 0.088 %, of three by 0.063 % and of four by 0.033 %, so the
+   trim and supply benches time eight periods of each ring a point. The
+   maximum step does not set the run time (2, 5 and 10 ns gave 161 to 163 s
+   for the same 3 us at tt, with ratios within 0.005 %).
+
+A decoupling capacitor on VDDA did not quiet the rings
+   A 10 pF MIM capacitor from VDDA to VSS in a scratch copy of ducat_analog
+   left the sum ring's period scatter at ss_cold, -40 C at 391 ppm against
+   385 ppm without it (15 periods, R2 of 34 units against 29), so the rings
+   do not pull each other through the header's output. The capacitor was
+   not kept.
+
+Benches ran past their time limits on a loaded machine
+   With ten to twelve simulations on the eight cores the supply bench took
+   22 to 29 minutes a run and stopped once at its 30-minute limit, and the
+   macro bench took up to 28 minutes against 40. The supply and macro
+   benches now allow 60 minutes and the wake bench 30. Their figures do not
+   depend on the limit.
+

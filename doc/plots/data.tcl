@@ -102,7 +102,7 @@ if {![llength $rows]} {
 }
 write_csv [file join $out wake.csv] {time_us en sleep vdda bias_ready} $rows
 # conversion time and analog energy against window at tt, 27 C. The
-# sequencer spends 2 clk periods on the bias-ready synchroniser, 8 on
+# sequencer spends 2 clk periods on the bias-ready synchroniser, 32 on
 # settling, 3 on the window's return to clk, 66 on the process gate and 3 on
 # its return, and the PTAT gate closes two PTAT periods after the window.
 set clock_us 0.125
@@ -124,7 +124,7 @@ set temperature_ua [figures::single $active idd_temp_ua]
 set process_ua [figures::single $active idd_proc_ua]
 set rows {}
 for {set window 4} {$window <= 12} {incr window} {
-    set temperature_us [expr {$ready_us + 10 * $clock_us + (2 ** $window) * $sum_us \
+    set temperature_us [expr {$ready_us + 34 * $clock_us + (2 ** $window) * $sum_us \
         + 2 * $ptat_us + 3 * $clock_us}]
     set process_us [expr {69 * $clock_us}]
     set energy_nj [expr {1.8 * ($temperature_ua * $temperature_us + $process_ua * $process_us) / 1000.0}]

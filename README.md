@@ -1,28 +1,32 @@
 # Ducat
 
 Ducat is a duty-cycled temperature and process monitor macro for a SKY130
-power-management chip. On each wake it returns a 12-bit temperature code, to be
+power-management chip. On each wake it returns a 13-bit temperature code, to be
 trimmed at two points for ±2.5 °C over -40 to 125 °C, and a 10-bit process
 code, then powers its analog side down again. It runs from 1.62 to 1.98 V.
 
 The temperature is turned into the ratio of two ring-oscillator frequencies. A
 self-biased delta-VBE core makes a PTAT current I_P = VT ln(8)/R1 and, through
 an lvt replica follower, a current I_V = VBE/R2. One current-starved ring runs
-from a copy of I_P and a matched ring from a copy of I_P + I_V. The sequencer
+from two units of the core's I_P copy and a matched ring from a copy of
+I_P + I_V, so that both run at the same current near 20 C. The sequencer
 counts the PTAT ring over 2^W periods of the sum ring, so the code is
 
-    D_T = 2^W * f_P / f_S  ~  2^W * I_P / (I_P + I_V)
+    D_T = 2^W * f_P / f_S  ~  2^W * 2 I_P / (I_P + I_V)
 
 Ring capacitance, threshold and resistor value cancel to first order in the
-ratio. A plain inverter ring counted over 64 periods of the 8 MHz clock gives
-the process code. Everything analog sits behind a PMOS header and is powered
-only during a conversion.
+ratio, and so does the part of each ring period that does not scale with its
+current, where the two currents are equal. At W = 12 the code runs from about
+3600 at -40 C to 5800 at 125 C, about 13 codes per C. A plain inverter ring
+counted over 64 periods of the 8 MHz clock gives the process code. Everything
+analog sits behind a PMOS header and is powered only during a conversion.
 
 A conversion starts on a rising en. The sequencer releases sleep, waits for
-the bias-ready comparator, lets the bias settle for 1 us, counts the PTAT ring
-over 2^W sum-ring periods (W from the window pins, clamped to 4..12), counts
-the process ring over 8 us, latches tcode and pcode, raises ready and puts the
-analog side back to sleep. A low en puts it to sleep at once, without clk.
+the bias-ready comparator, lets the bias settle for 4 us (32 clk periods),
+counts the PTAT ring over 2^W sum-ring periods (W from the window pins,
+clamped to 4..12), counts the process ring over 8 us, latches tcode and
+pcode, raises ready and puts the analog side back to sleep. A low en puts it
+to sleep at once, without clk.
 
 ```
  VDD ──┬────────────────────────────────────────────────────────────────┐
@@ -121,8 +125,9 @@ netlists, the drawn core and the sequencer and runs one conversion of the
 whole macro at the typical corner, printing tcode and pcode. It says so before
 ngspice starts, because the run prints nothing for about four minutes.
 `make test` runs what CI runs: the unit tests, then `signoff run` on every
-configuration in `signoff/` (the macro and the drawn core), then the ring
-record drift read from the macro run's logs.
+configuration in `signoff/` (the macro and the drawn core). CI then prints
+the pending list and the run-minutes of every signoff run folder
+(`make run-minutes` prints them for the last run).
 
 Longer records are make targets of their own, kept out of CI:
 
@@ -132,9 +137,11 @@ Longer records are make targets of their own, kept out of CI:
 | `make layout-picture` | renders `doc/ducat_core_layout.png` with KLayout |
 | `make extract` | the drawn core's match and extracted netlist, for reading |
 | `make convergence` | the trim bench at tt and ss_cold with tolerance and step halved and settling and period counts doubled, against the normal settings |
+| `make trim-nine` | the trim bench at nine temperatures at tt and ss_cold, against the five that CI runs |
+| `make lock` | both rings of the macro over 300 sum-ring periods at 1 C steps across their crossing (`LOCK_TEMPS`), at tt and ss_cold |
 | `make ring-ratio` | the ring ratio error with ideal bias currents over supply and temperature at the three corners (about 15 minutes a corner) |
 | `make core-ratio` | the core's currents, their ratio over supply and the curvature left with ideal rings |
-| `make crossed` | each block's shortest bench at the crossed corners |
+| `make crossed` | each block's shortest bench at the crossed corners, and the supply bench at each process and R and C of them |
 | `make noise` | the code noise estimate from .noise at the three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (about three minutes) |
 | `make plots RUN_NAME='...'` | the datasheet's curves from a whole run's logs (needs matplotlib: `pip install matplotlib`) |
