@@ -31,12 +31,13 @@ compose point_supplies values 0 0 1.62 1.71 1.8 1.89 1.98
 
 * settings, refined together for the convergence run
 let step = 2n / refine
-let sum_periods = 8 * refine
-let ptat_periods = 8 * refine
-let sum_mid = sum_periods / 2 + 1
-let sum_last = sum_periods + 1
-let ptat_mid = ptat_periods / 2 + 1
-let ptat_last = ptat_periods + 1
+let base_periods = 8 * refine
+let sum_periods = base_periods
+let ptat_periods = base_periods
+let sum_mid = 0
+let sum_last = 0
+let ptat_mid = 0
+let ptat_last = 0
 let drift_bound = 0.05
 
 let index = 0
@@ -71,6 +72,8 @@ while index lt length(point_temps)
       let period = 1.1e-9 * sum_ns
     end
   end
+  let sum_periods = base_periods
+  let ptat_periods = base_periods
   let tstop = settle + (sum_periods + 1.5) * period
   let found = 0
   let attempt = 0
@@ -82,8 +85,12 @@ while index lt length(point_temps)
   let ptat_drift = 0
   let ip_ring_ua = 0
   let is_ring_ua = 0
-  while found eq 0 and attempt lt 3
+  while found eq 0 and attempt lt 4
     let attempt = attempt + 1
+    let sum_mid = sum_periods / 2 + 1
+    let sum_last = sum_periods + 1
+    let ptat_mid = ptat_periods / 2 + 1
+    let ptat_last = ptat_periods + 1
     tran $&step $&tstop
     let vhalf = 0.5 * v(vsup)[0]
     let sum_first = 0
@@ -106,6 +113,17 @@ while index lt length(point_temps)
       let const.drift_pct = const.sum_drift
       if const.ptat_drift gt const.sum_drift
         let const.drift_pct = const.ptat_drift
+      end
+
+      * The two rings pull each other's periods at their beat by a few
+      * hundredths of a percent, so halves of a short record can differ by
+      * more than the bound where the beat is slow. Such a record is taken
+      * once more over twice the periods.
+      if const.drift_pct gt const.drift_bound and const.sum_periods eq const.base_periods
+        let const.found = 0
+        let const.sum_periods = 2 * const.base_periods
+        let const.ptat_periods = 2 * const.base_periods
+        let const.tstop = const.settle + (const.sum_periods + 1.5) * const.period
       end
 
       * probe core's outputs: 2 I_P for the PTAT ring and I_P + I_V for the sum ring
