@@ -103,7 +103,7 @@ trim-nine: netlists layout
 # f_P/f_S of the two rings at 1 C steps across their crossing, where they
 # could lock, each step a run in a folder of its own
 LOCK_TT_TEMPS ?= -5 -4 -3 -2 -1
-LOCK_SS_COLD_TEMPS ?= 0 1 2 3 4
+LOCK_SS_COLD_TEMPS ?= -3 -2 -1 0 1
 LOCK_STEPS := $(foreach t,$(LOCK_TT_TEMPS),tt/$(t)) $(foreach t,$(LOCK_SS_COLD_TEMPS),ss_cold/$(t))
 lock: netlists layout
 	@mkdir -p build/lock_logs

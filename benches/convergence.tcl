@@ -19,4 +19,6 @@ foreach corner {tt ss_cold} {
             [trim::at $refined $temperature] [lindex $row 1]]
     }
     puts "${corner}_worst_pct = [format %.4f $worst]"
+    puts [format "  residual %.3f C at refine 1, %.3f C at refine 2" \
+        [trim::residual $base 25 105] [trim::residual $refined 25 105]]
 }

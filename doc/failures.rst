@@ -566,7 +566,39 @@ A decoupling capacitor on VDDA did not quiet the rings
 Benches ran past their time limits on a loaded machine
    With ten to twelve simulations on the eight cores the supply bench took
    22 to 29 minutes a run and stopped once at its 30-minute limit, and the
-   macro bench took up to 28 minutes against 40. The supply and macro
-   benches now allow 60 minutes and the wake bench 30. Their figures do not
+   macro bench took up to 28 minutes against 40. The trim bench now allows
+   90 minutes, the supply bench 120, the macro bench 60 and the wake bench
+   30, because a record can also be taken twice. Their figures do not
    depend on the limit.
+
+Eight periods were short where the beat is slow
+   With R2 of 34 units the rings' ratio at ss_cold, -40 C is about 0.87,
+   their beat takes about eight sum-ring periods, and the halves of an
+   eight-period record there differed by 0.063 % (sum ring), so the ss_cold
+   run of the five-point bench ended with an error at that point in the
+   first clean-clone run of commit 1617302, which was then stopped. A
+   mismatch sample at tt reached 0.043 % in the same run. A record whose halves differ by more than
+   0.05 % is now taken once more over sixteen periods, and the bound is
+   applied to that record. At ss_cold, -40 C its halves differ by 0.0023 %
+   (signoff sim of the trim bench at ss_cold, commit 9b4313a). Only the
+   points that need it pay for the longer record.
+
+Convergence of the five-point bench
+   The convergence run of the five-point bench (eight periods of each ring,
+   normal settings against tolerance and step halved and settling and
+   period counts doubled, R2 of 29 units, commit a5c9eb4, on 2026-12-21)
+   moves the codes by at most 0.015 % at tt and 0.017 % at ss_cold, inside
+   the 0.05 % budget, and the residual by 0.04 C (tt) and 0.11 C
+   (ss_cold). The refined runs' halves differ by at most 0.021 %. The run
+   was not repeated at R2 of 34 units, which changes the currents and not
+   the benches' numerics.
+
+Five temperature points against nine
+   The trim bench at nine temperatures (``make trim-nine``, R2 of 29 units,
+   commit a5c9eb4, on 2026-12-21) gives the same worst residual as its own
+   five points, 2.522 C at tt and 1.208 C at ss_cold, because the worst
+   point is -40 C at both. The interior points stayed within 0.41 C of the
+   trim line there. The nine-point run was not repeated at R2 of 34 units,
+   where the -40 C error is much smaller (+0.14 C at tt), so an interior
+   point could set the worst residual there.
 
