@@ -53,9 +53,9 @@ while index lt length(point_temps)
 
   * tolerance again after every reset
   if refine gt 1
-    option reltol=5e-5 trtol=1
+    option reltol=1.5e-4 trtol=1
   else
-    option reltol=1e-4 trtol=1
+    option reltol=3e-4 trtol=1
   end
 
   * settling, longer when hot

@@ -57,12 +57,13 @@ while index lt length(point_temps)
   * A reset restores the netlist's own tolerance, so the tolerance is set
   * again for every point. At the default trtol of 7 the truncation
   * error moved the codes by 0.23 % against a run at reltol 1e-5 and a 0.5 ns
-  * step, and the halves of a record by up to 0.16 %. At trtol 1 both stay
-  * within 0.02 % at 27 C, for 1.7 times the run time.
+  * step, so trtol stays at 1. At trtol 1 reltol 1e-5 moved the codes by
+  * only 0.006 % against 1e-4 for three times the run time, so reltol is
+  * 3e-4, which the 33 trim runs of a whole run can afford.
   if refine gt 1
-    option reltol=5e-5 trtol=1
+    option reltol=1.5e-4 trtol=1
   else
-    option reltol=1e-4 trtol=1
+    option reltol=3e-4 trtol=1
   end
 
   * The ring bias takes up to three periods to settle after the rings
