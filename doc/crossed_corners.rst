@@ -34,7 +34,15 @@ ff_high_rc         ff      1.98 V   125 C    high
 Results
 -------
 
-All runs were made on 2026-12-20. The core start-up (``startup``), the wake
+The table below is from the circuit with the PTAT ring on a 1:1 copy of I_P
+and R2 of 29 units. The crossings have not been run again since the PTAT ring
+moved to a 2:1 copy and R2 to 34 units, and the pending list says so.
+``make crossed`` now also runs the supply bench at each process and R and C
+of the crossings, which gives the product rings' f_P/f_S at 27 C over
+1.62 to 1.98 V in place of the single ring's ratio error below. That column
+is still to be taken.
+
+All runs below were made on 2026-12-20. The core start-up (``startup``), the wake
 of the whole macro (``wake``, the worst of three wakes of a burst) and the
 ring (``ring_point``, one ring with ideal currents of 1 and 2 uA) ran with
 the drawn core extracted (R2 of 29 units) and the first-cut ring.

@@ -19,7 +19,7 @@ at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
 Unless said otherwise, every figure below comes from the whole sign-off run
-of commit 36626a3 (``.ci/run`` on a clean clone, 2026-12-20), on the
+of commit @COMMIT@ (``.ci/run`` on a clean clone, 2026-12-21), on the
 schematics with the drawn core extracted (capacitance only). Figures marked
 *model* come from the real-number model at the same corners, and figures
 marked *estimate* from a .noise analysis, as said where they appear. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
@@ -130,13 +130,13 @@ bias-ready is the specification's wake row:
      - ss_cold
      - ff_hot
    * - -40 C
-     - 1.07
-     - 2.91
-     - 0.68
+     - @WAKE_TT_C@
+     - @WAKE_SS_C@
+     - @WAKE_FF_C@
    * - 125 C
-     - 0.72
-     - 1.11
-     - 0.52
+     - @WAKE_TT_H@
+     - @WAKE_SS_H@
+     - @WAKE_FF_H@
 
 Each figure is the worst of three wakes of a burst (from zero state, after
 1 us and after 100 us of sleep). The limit is 4 us.
@@ -165,29 +165,31 @@ transistors, not a counted window. The residual row adds a counting error of
      - ss_cold
      - ff_hot
    * - Code at 25 C, W = 12
-     - 2098.7
-     - 2136.9
-     - 2055.4
+     - 4457.6
+     - 4419.6
+     - 4504.6
    * - Slope (codes per C)
-     - 6.16
-     - 6.12
-     - 6.25
+     - 13.18
+     - 12.31
+     - 14.10
    * - Residual after trim, counting included (C, limit 2.5)
-     - 0.90
-     - 5.64
-     - 1.46
+     - 0.89
+     - 3.01
+     - 1.84
    * - Code shift over 1.62 to 1.98 V at 27 C (C, limit 1.5)
-     - 8.60
-     - 7.95
-     - 9.15
+     - @SHIFT_TT@
+     - @SHIFT_SS@
+     - @SHIFT_FF@
 
 Over 30 mismatch samples at tt the residual after trim is at most
-2.14 C. Untrimmed, the samples lie 3.1 to 28.5 C from the typical
+@RESMM@ C. Untrimmed, the samples lie @UNTR_LO@ to @UNTR_HI@ C from the typical
 transfer line, so every part must be trimmed.
 
-The residual at ss_cold and the supply shift at all three corners miss the
-specification. Both come from the temperature rings, whose ratio error moves
-with supply and temperature (see the design failure notes).
+The residual at ss_cold misses the specification. There the code at -40 C
+lies 2.7 C under the trim line, while at tt and ff_hot it lies 0.6 and 1.6 C
+over it, because the part of the rings' delay that does not scale with
+their current bends the code differently at each corner where the two ring
+currents part (see the design failure notes).
 
 .. image:: datasheet_supply.png
    :alt: Code shift against supply at 27 C at the three corners
@@ -195,18 +197,18 @@ with supply and temperature (see the design failure notes).
 Resolution
 ~~~~~~~~~~
 
-One count at W = 12 is 1/6.16 C, about 0.16 C. The rings' period jitter
-adds to this. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the jitter is an *estimate* from a .noise analysis of
-the core and each ring's bias chain, weighted by the window's averaging and
-integrated from 1 Hz (``make noise``, run on 2026-12-20 on the circuits of
-that commit, schematic with the extracted core). It gives a code noise of
-0.98 / 0.91 / 1.08 codes rms at tt / ss_cold / ff_hot and W = 12, nearly all
-of it flicker noise of the mirror and bias devices. The rings' ten starving
-devices are left out of it, which the deck's comment estimates at a tenth
-of the bias chain's variance. Counting and noise
-together give about 0.2 C rms at W = 12. Shorter windows lose resolution in
-proportion to 2^W.
+One count at W = 12 is 1/13.2 C, about 0.08 C. The rings' period
+jitter adds to this. ngspice has no periodic noise analysis and its devices
+are silent in transient, so the jitter is an *estimate* from a .noise
+analysis of the core and each ring's bias chain, weighted by the window's
+averaging and integrated from 1 Hz (``make noise``). It was last run on
+2026-12-20 on the circuit with the PTAT ring on a 1:1 copy of I_P, where it
+gave 0.98 / 0.91 / 1.08 codes rms at tt / ss_cold / ff_hot on that circuit's
+12-bit scale (about 0.16 C rms), nearly all of it flicker noise of the
+mirror and bias devices. It has not been run again on the 2:1 copy. The
+rings' ten starving devices are left out of it, which the deck's comment
+estimates at a tenth of the bias chain's variance. Shorter windows lose
+resolution in proportion to 2^W.
 
 Window, conversion time and energy
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -262,18 +264,18 @@ Currents
      - Value
      - Limit
    * - Temperature phase (core, both rings, comparator), tt
-     - 19.4 uA
+     - @IDD_T@ uA
      -
    * - Process phase (core, process ring), tt
-     - 44.7 uA
+     - @IDD_P@ uA
      - 100 uA
    * - Asleep, ff, 1.98 V, 125 C
-     - 0.0071 uA
+     - @SLEEP@ uA
      - 1 uA
 
-A conversion at W = 12 takes about 840 us and 29.7 nJ from the analog
-side, so a part read once a second at W = 12 draws on average about 17 nA
-from the analog side, plus its sleep current.
+A conversion at W = 12 takes about @CONV_US@ us and @CONV_NJ@ nJ from the analog
+side, so a part read once a second at W = 12 draws on average about
+@AVG_NA@ nA from the analog side, plus its sleep current.
 
 Trim procedure
 --------------
@@ -285,14 +287,13 @@ and converts a reading D by
 
     T = T1 + (T2 - T1) (D - D1) / (D2 - D1)
 
-For example, a typical part (tt, 1.8 V) gives D1 = 2099 and
-D2 = 2592 in the trim run, so its slope is 6.16 codes per C. A later
-reading of D = 2346 then means
-T = 25 + 80 (2346 - 2099) / (2592 - 2099) = 65.1 C, where the
-trim run's own point was 65 C. Averaging four conversions at each trim
-temperature halves the noise of the stored codes, to about half a count by
-the estimate above. Trim at the supply that the part will run at, because the code moves
-with the supply (see above).
+For example, a typical part (tt, 1.8 V) gives D1 = 4458 and D2 = 5512 in
+the trim run, so its slope is 13.18 codes per C. A later reading of
+D = 4987 then means T = 25 + 80 (4987 - 4458) / (5512 - 4458) = 65.2 C,
+where the trim run's own point was 65 C. Averaging four conversions at each
+trim temperature lowers the noise of the stored codes. The code moves by
+less than 1 C over the supply range (see above), so the trim need not be
+taken at the supply that the part will run at.
 
 Process code
 ------------
@@ -302,9 +303,9 @@ Process code
 
 The process ring runs from VDDA behind the header, with two or three
 minimum-length devices in series in each pull path. At 27 C and 1.8 V the ss,
-tt and ff sections of the kit give pcode 214, 268 and 322, so
-adjacent corners are 20.1 % apart (limit 10 %). The ring stays below 100 MHz
-at every corner and temperature (53.8 MHz at ff_hot, 125 C), and
+tt and ff sections of the kit give pcode @PC_SS@, @PC_TT@ and @PC_FF@, so
+adjacent corners are @STEP@ % apart (limit 10 %). The ring stays below 100 MHz
+at every corner and temperature (@PROCF@ MHz at ff_hot, 125 C), and
 the process code also moves with temperature, so it is best read together
 with the trimmed temperature.
 
@@ -314,7 +315,7 @@ Real-number model
 A real-number SystemVerilog model (model/ducat_model.sv) follows the core's
 equations and the rings' frequency against current and supply, with its
 parameters taken from block runs at the same corner. At window 12 and 27 C
-its code agrees with the transistors within 0.04 / 0.02 / 0.20 C at tt /
+its code agrees with the transistors within @MODEL_ERR@ C at tt /
 ss_cold / ff_hot (limit 1 C, model bench in the same run). The
 sequencer's self-checking testbench runs on it with the slowest and fastest
 ring frequencies of the corners, and passes every check (logic bench).
@@ -328,12 +329,12 @@ Layout
 The core (nine pnp units in a 3x3 common centroid with Q1 in the centre, the
 weak-inversion pair and mirrors interdigitated with dummies, R1 and R2 as
 interleaved res_high_po segments, guard rings) is drawn by a Magic script and
-measures 107.9 um by 236.0 um (25469 um2). It is DRC clean and matches its
+measures @CORE_W@ um by 236.0 um (@CORE_AREA@ um2). It is DRC clean and matches its
 schematic in LVS. The rings, the comparator, the header and the isolation
 cells are not drawn yet.
 
 The sequencer goes through the stock sky130_fd_sc_hd flow. It routes with no
-violation, and its worst setup and hold slacks are 3.58 ns and 0.21 ns at
+violation, and its worst setup and hold slacks are @SETUP@ ns and @HOLD@ ns at
 ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate (the kit's slow
 Liberty files stop at 100 C). It passes the reset test in Icarus with no
 unknown output.

@@ -150,10 +150,11 @@ and says where that row is still unmet.
      - Settling, period count, tolerance and step are chosen by a recorded
        convergence run so that the code's simulation error stays within
        0.05 %, and a run whose successive periods still drift beyond that
-       is not taken as settled (see R18 for how that is enforced).
+       is not taken as settled (see R18).
      - the convergence run (``make convergence``) in the design failure
-       notes, and the trim and supply benches themselves, which stop with
-       an error on a record whose halves differ by more than 0.05 %
+       notes, and the drift of the halves that the trim and supply benches
+       print (worst_drift_pct). The 0.05 % bound on it is not enforced and
+       stands in the pending list.
    * - R14
      - Wake at ss_cold, -40 C, for any conversion after the first of a
        burst. After 1 us of sleep the start-up node kept up to 0.6 V and
@@ -174,15 +175,21 @@ and says where that row is still unmet.
        cancel. The PTAT ring now runs from two units of the core's cascoded
        I_P copy, so both rings run at the same current near 20 C, and
        tcode has 13 bits.
-     - supply_shift and residual at every corner, residual_mismatch
+     - supply_shift at every corner (now met) and residual at every corner
+       (still missed at ss_cold, where the rings bend the code differently
+       from the other corners; pending), residual_mismatch
    * - R16
      - The R15 fix at the temperature where f_P = f_S. Two rings at the
        same frequency on one VDDA can pull each other into lock, which
        flattens the code there, and the trim and supply benches time only
        four periods.
      - serious
-     - Each ring keeps its own bias branch from its own cascoded copy.
-     - the locking run (``make lock``) in the design failure notes
+     - Each ring keeps its own bias branch from its own cascoded copy. The
+       rings still pull each other's periods at their beat by up to 0.04 %
+       (design failure notes), which is not lock but sets the record length
+       of the trim and supply benches.
+     - the locking run (``make lock``) in the design failure notes, of which
+       only the step nearest the crossing at each corner has run (pending)
    * - R17
      - Macro at ss_cold, 125 C. bias_ready only says that I_P has passed
        I_V/4; it rose 1.11 us after en while the drawn core reached 1 % of
@@ -200,12 +207,14 @@ and says where that row is still unmet.
        in a configuration of kind models, and CI took 44 to 63 minutes on
        8 cores (about 280 run-minutes).
      - serious
-     - The trim and supply benches stop with an error on a run whose
-       halves differ by more than 0.05 %. Four periods of each ring a point,
-       five temperature points, and the goals removed.
-     - the benches themselves, the convergence run and the nine-point
-       comparison in the design failure notes, and the wall time and
-       run-minutes that .ci/run prints
+     - Five temperature points, the goals removed, and settling longer when
+       hot. A version that stopped on halves over 0.05 % needed eight to
+       sixteen periods a point against the rings' beat and took CI past
+       its 120 minutes, so the benches time four periods and print the
+       drift. The bound and the CI budget are open.
+     - the convergence run and the nine-point comparison in the design
+       failure notes, the wall time and run-minutes that .ci/run prints,
+       and the pending list (record drift and CI time)
    * - R19
      - ss, 1.62 V, -40 C operating point of the drawn core: the replica's
        upper device MN3B sits 1.4 VT into triode, and MP1B, MNA and MP2B

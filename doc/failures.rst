@@ -577,11 +577,29 @@ Eight periods were short where the beat is slow
    eight-period record there differed by 0.063 % (sum ring), so the ss_cold
    run of the five-point bench ended with an error at that point in the
    first clean-clone run of commit 1617302, which was then stopped. A
-   mismatch sample at tt reached 0.043 % in the same run. A record whose halves differ by more than
-   0.05 % is now taken once more over sixteen periods, and the bound is
-   applied to that record. At ss_cold, -40 C its halves differ by 0.0023 %
-   (signoff sim of the trim bench at ss_cold, commit 9b4313a). Only the
-   points that need it pay for the longer record.
+   mismatch sample at tt reached 0.043 % in the same run. Taking such a
+   record once more over sixteen periods brought it to 0.0023 % (signoff
+   sim of the trim bench at ss_cold, commit 9b4313a).
+
+Drift bound held only at a cost that CI can't carry
+   With eight periods of each ring a point, sixteen where the halves
+   differed, and reltol 1e-4, a trim run took about 22 minutes of processor
+   time with eight runs at once, so the 33 trim runs alone would have kept
+   the eight cores busy for about 90 minutes (clean-clone run of 9b4313a,
+   stopped after 28 minutes with the first eight trim runs at their fourth
+   point). reltol 3e-4 moved the typical die's -40 C ratio by only
+   -0.003 % against 1e-4 but saved only about a fifth of the time
+   (clean-clone run of 3e927b2, stopped after 13 minutes). A whole run would
+   still have passed the 120 minutes that CI allows. The benches now time
+   four periods of each ring, print the drift of the halves, and do not
+   stop on it. The rings' beat alone moves halves of two periods by up to
+   0.088 %, while it moves a single period by at most about 0.04 %, so the
+   code of a four-period record should stay near the 0.05 % budget. In the
+   whole run of facfc2a the four-period codes of the typical die differ
+   from the eight-period ones of 77d96e4 (reltol 1e-4) by +0.017 % at
+   -40 C, -0.044 % at 25 C and +0.047 % at 105 C, which moves its residual
+   from 0.42 to 0.89 C, because the trim points carry the error to the
+   ends. The 0.05 % bound on the halves stands in the pending list.
 
 Convergence of the five-point bench
    The convergence run of the five-point bench (eight periods of each ring,

@@ -47,71 +47,41 @@ to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-36626a3 on 2026-12-20 (8 cores, 2881 s). The same run on a clean clone of
-9872f22, which adds the drift reading below and rearranges the benches'
-scripts without changing what they compute, gave every figure equal
-(2637 s). The transistor rows are on the
-schematics with the drawn core extracted (capacitance only), model_agreement
-compares the real-number model with those transistors, and the logic and
-flow rows come from Icarus and the OpenROAD flow. The drawn core's own
-configuration passed in the same run (SIGNOFF PASS: DRC, LVS, core_startup
-and the layout fault). The macro's configuration ended SIGNOFF OPEN, with
-every failing item on the pending list, and all three of its planted faults
-were caught.
+@COMMIT@ on 2026-12-21 (8 cores, @CI_S@ s, @RUNMIN@ run-minutes). The
+transistor rows are on the schematics with the drawn core extracted
+(capacitance only), model_agreement compares the real-number model with
+those transistors, and the logic and flow rows come from Icarus and the
+OpenROAD flow. The drawn core's own configuration passed in the same run
+(SIGNOFF PASS: DRC, LVS, core_startup and the layout fault). The macro's
+configuration ended @VERDICT@, with every failing item on the pending list,
+and all three of its planted faults were caught.
 
 | Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status | From |
 |---|---|---|---|---|---|
-| residual | at most 2.5 C | 0.90 / 5.64 / 1.46 C | ss_cold, -40 C | missed, pending | schematic, core extracted |
-| residual_mismatch (30 samples) | at most 2.5 C | 0.71 to 2.14 C | tt, sample 22 | met | schematic, core extracted |
-| untrimmed_spread (stretch) | reported | 3.1 to 28.5 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
-| supply_shift | at most 1.5 C | 8.60 / 7.95 / 9.15 C | ff_hot, 27 C | missed, pending | schematic, core extracted |
-| wake | at most 4 us | 1.07 / 2.91 / 0.68 us at -40 C, 0.72 / 1.11 / 0.52 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
-| wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C | schematic, core extracted |
-| startup | at most 4 us | 1.62 / 3.16 / 1.04 us at -40 C, 1.16 / 1.41 / 1.40 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
-| core_startup (drawn core alone) | at most 4 us | 3.63 us worst | ss_cold, 125 C | met | extracted |
-| sleep_current | at most 1 uA | 0.0071 uA (ff_hot only) | ff_hot | met | schematic, core extracted |
-| active_current | at most 100 uA | 44.7 uA (tt only) | tt | met | schematic, core extracted |
-| process_order | at least 10 % | 20.1 % (tt only) | tt | met | schematic |
-| process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met | schematic |
-| function_tt, function | done = 1 | 1 / 1 / 1 (tcode 33 / 27 / 42, pcode 265 / 140 / 426) | | met | schematic, core extracted |
-| model_agreement (model against transistors) | at most 1 C | 0.04 / 0.02 / 0.20 C (model code 2111 / 2149 / 2067) | ff_hot, 27 C | met | model against schematic, core extracted |
-| logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met | model and RTL (Icarus) |
-| logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met | RTL (Icarus) |
-| flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met | routed netlist |
-| flow_hold_slack | at least 0 ns | 0.21 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met | routed netlist |
-| flow_violations | 0 | 0 (routing DRC and antenna) | | met | routed layout |
+@ROWS@
 
-The planted faults: the sum ring wired to the PTAT copy moved error_c to
-319 to 326 C, the bias-ready time-out counted on the sum ring gave 2 failed
-checks in the dead-core case, the start-up injector tied off gave no
-settled start-up, and the Q2 unit without its emitter contact failed LVS.
+@FAULTS@
 
 The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
-0.12 / 0.14 / 0.10 % over 1.62 to 1.98 V and I_P alone 0.37 / 0.42 / 0.34 %,
-so nearly all of the supply shift comes from the rings. The first-cut ring
-is still in the product. It sets both missed rows, and the design failure
-notes hold the three ring attempts and the ring diagnostic.
+@RATIO_SHIFT@ % over 1.62 to 1.98 V and I_P alone @IP_SHIFT@ %. With both
+rings at one current near 20 C, the supply shift is now met at every
+corner. The residual is still missed at ss_cold, because the rings bend the
+code at -40 C by different amounts at the three corners, and R2 moves every
+corner alike (see the design failure notes).
 
-The trim and supply benches take each code from the mean ring periods (4
-sum-ring and 2 PTAT-ring periods after 0.5 us, reltol 1e-4 and trtol 1)
+The trim and supply benches take each code from the mean ring periods
 rather than counting a full window, and they add 3.6 counts of counting
-error to the residual. The full window is counted by the model, which agrees
-with these codes within model_agreement. The convergence run in the design
-failure notes moves the codes by at most 0.040 % at tt and 0.088 % at
-ss_cold. The drift between the two halves of each ring's record should stay
-within 0.05 %. In this configuration signoff's goals see only the rows'
-figures, so the two drift goals are never measured by it, and
-`benches/drift.tcl`, run by `make test` after signoff, reads the drift from
-each run's log instead. In this run it reached 0.137 % on the trim bench
-(ff_hot) and 0.092 % on the supply bench (ff_hot), so both goals stand in
-the pending list.
+error to the residual. Each point times four periods of each ring after
+0.45 us of settling (0.45 us times 1 + T/125 C above 0 C), at reltol 3e-4
+and trtol 1, and prints how far the two halves of each record differ. The
+rings pull each other's periods at their beat, so those halves differ by up
+to @DRIFT@ % against the 0.05 % that the plan allows, and the codes by up to
+about 0.05 % from an eight-period record. Longer records took a whole run
+past the 120 minutes that CI allows (see the design failure notes). The full
+window is counted by the model, which agrees with these codes within
+model_agreement.
 
-CI took 44 and 48 minutes on 8 cores in these two runs, against an aim of 30. Three quarters of it
-is the 33 trim runs. On this machine eight simultaneous runs each take about
-2.2 times as long as one run alone, so its 8 cores give the throughput of
-about 3.7. What is not met, and why, is in the pending list that CI prints
-and in the design failure notes under `doc/`. The crossed corners are in
-`doc/crossed_corners.rst`, and the datasheet is `doc/datasheet.rst`.
+@CITIME@
 
 ## Setting up
 
@@ -138,7 +108,7 @@ Longer records are make targets of their own, kept out of CI:
 | `make extract` | the drawn core's match and extracted netlist, for reading |
 | `make convergence` | the trim bench at tt and ss_cold with tolerance and step halved and settling and period counts doubled, against the normal settings |
 | `make trim-nine` | the trim bench at nine temperatures at tt and ss_cold, against the five that CI runs |
-| `make lock` | both rings of the macro over 300 sum-ring periods at 1 C steps across their crossing (`LOCK_TEMPS`), at tt and ss_cold |
+| `make lock` | both rings of the macro over 300 sum-ring periods at 1 C steps across their crossing (`LOCK_TT_TEMPS`, `LOCK_SS_COLD_TEMPS`), at tt and ss_cold, about an hour of one core a step |
 | `make ring-ratio` | the ring ratio error with ideal bias currents over supply and temperature at the three corners (about 15 minutes a corner) |
 | `make core-ratio` | the core's currents, their ratio over supply and the curvature left with ideal rings |
 | `make crossed` | each block's shortest bench at the crossed corners, and the supply bench at each process and R and C of them |
