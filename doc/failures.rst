@@ -620,3 +620,25 @@ Five temperature points against nine
    where the -40 C error is much smaller (+0.14 C at tt), so an interior
    point could set the worst residual there.
 
+
+Locking run not yet taken
+   ``make lock`` times both rings over 300 sum-ring periods a step, more
+   than an hour of one core each at the present cost of the rings. Steps at
+   the crossing of R2 of 29 units (near 20 C) were stopped when R2 moved to
+   34 units, which moves the crossing to about -3 C at tt and -1 C at
+   ss_cold. Two steps on the final circuit (tt at -3 C, ss_cold at 2 C) had
+   not finished when the whole run needed the machine. What is known so far
+   is the pull of the rings at their beat, up to 0.04 % of a period at
+   points away from the crossing (entry on the record halves above). The
+   locking range itself is still to be recorded.
+
+Supply shift read higher on the four-period bench
+   The supply bench gave 0.65 / 0.66 / 0.67 C at tt / ss_cold / ff_hot with
+   eight periods of each ring at reltol 1e-4 and R2 of 29 units (signoff
+   sim runs of commit a5c9eb4), and 1.67 / 1.82 / 1.44 C with four periods at
+   reltol 3e-4 and R2 of 34 units in the whole run of facfc2a, over the
+   limit at tt and ss_cold, where the halves of its records differed by up to
+   0.09 %. The row had left the pending list after the eight-period runs
+   and is back in it. How much of the difference comes from the shorter
+   record, the tolerance or R2 has not been run apart.
+
