@@ -318,7 +318,7 @@ Real-number model
 A real-number SystemVerilog model (model/ducat_model.sv) follows the core's
 equations and the rings' frequency against current and supply, with its
 parameters taken from block runs at the same corner. At window 12 and 27 C
-its code agrees with the transistors within @MODEL_ERR@ C at tt /
+its code agrees with the transistors within 0.003 / 0.16 / 0.06 C at tt /
 ss_cold / ff_hot (limit 1 C, model bench in the same run). The
 sequencer's self-checking testbench runs on it with the slowest and fastest
 ring frequencies of the corners, and passes every check (logic bench).
@@ -337,7 +337,7 @@ schematic in LVS. The rings, the comparator, the header and the isolation
 cells are not drawn yet.
 
 The sequencer goes through the stock sky130_fd_sc_hd flow. It routes with no
-violation, and its worst setup and hold slacks are @SETUP@ ns and @HOLD@ ns at
+violation, and its worst setup and hold slacks are 3.58 ns and 0.20 ns at
 ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate (the kit's slow
 Liberty files stop at 100 C). It passes the reset test in Icarus with no
 unknown output.

@@ -642,3 +642,11 @@ Supply shift read higher on the four-period bench
    and is back in it. How much of the difference comes from the shorter
    record, the tolerance or R2 has not been run apart.
 
+Macro bench band and R2 of 34 units
+   The macro bench needs f_P/f_S in 0.6 to 1.4, a band set for the plan's
+   span of about 0.8 to 1.3. With R2 of 34 units the ratio at ff_hot,
+   125 C is about 1.44 (trim bench of the whole run of facfc2a), against
+   1.38 at 29 units, so the macro bench at ff_hot reads done = 0. The band
+   is what catches a miswired ring, so it stays, R2 stays at 34 units for
+   residual_mismatch, and the function row stands in the pending list.
+

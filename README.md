@@ -47,14 +47,16 @@ to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-facfc2a on 2026-12-21 (8 cores, @CI_S@ s, @RUNMIN@ run-minutes). The
+facfc2a on 2026-12-21 (8 cores), read from its run folders after 76 minutes,
+when every row's runs had finished except the macro bench at ff_hot, and
+before the planted faults had run. That run's pending list still lacked the
+supply_shift row, which its supply bench misses, so it was bound to end
+SIGNOFF FAIL, and the next commit puts the row back in the list. The
 transistor rows are on the schematics with the drawn core extracted
 (capacitance only), model_agreement compares the real-number model with
 those transistors, and the logic and flow rows come from Icarus and the
 OpenROAD flow. The drawn core's own configuration passed in the same run
-(SIGNOFF PASS: DRC, LVS, core_startup and the layout fault). The macro's
-configuration ended @VERDICT@, with every failing item on the pending list,
-and all three of its planted faults were caught.
+(SIGNOFF PASS: DRC, LVS, core_startup and the layout fault).
 
 | Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status | From |
 |---|---|---|---|---|---|
@@ -70,18 +72,19 @@ and all three of its planted faults were caught.
 | active_current | at most 100 uA | 46.7 uA (tt only) | tt | met | schematic, core extracted |
 | process_order | at least 10 % | 20.1 % (tt only) | tt | met | schematic |
 | process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met | schematic |
-| function_tt, function | done = 1 | @DONE@ (tcode @TC@, pcode @PC@) | | met | schematic, core extracted |
-| model_agreement (model against transistors) | at most 1 C | @MODEL_ERR@ C (model code @MCODE@) | @MODEL_AT@, 27 C | met | model against schematic, core extracted |
+| function_tt, function | done = 1 | 1 / 1 / not finished (tcode 70 / 56, pcode 265 / 140) | ff_hot | met at tt and ss_cold, expected missed at ff_hot (f_P/f_S about 1.44 against the bench's band of 0.6 to 1.4), pending | schematic, core extracted |
+| model_agreement (model against transistors) | at most 1 C | 0.003 / 0.16 / 0.06 C (model code 4486 / 4444 / 4532) | ss_cold, 27 C | met | model against schematic, core extracted |
 | logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met | model and RTL (Icarus) |
 | logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met | RTL (Icarus) |
-| flow_setup_slack | at least 0 ns | @SETUP@ ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met | routed netlist |
-| flow_hold_slack | at least 0 ns | @HOLD@ ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met | routed netlist |
-| flow_violations | 0 | @VIOL@ (routing DRC and antenna) | | met | routed layout |
+| flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met | routed netlist |
+| flow_hold_slack | at least 0 ns | 0.20 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met | routed netlist |
+| flow_violations | 0 | 0 (routing DRC and antenna) | | met | routed layout |
 
-The planted faults: the sum ring wired to the PTAT copy moved error_c to
-@MISWIRE@ C, the bias-ready time-out counted on the sum ring gave @LOGICFAULT@ failed
-checks in the dead-core case, the start-up injector tied off gave no
-settled start-up, and the Q2 unit without its emitter contact failed LVS.
+The planted faults had not run when these figures were read. In the
+runs of the sequencer and model branch on 2026-12-20 (R2 of 29 units), the
+sum ring wired to the PTAT copy moved error_c to 6.80 C at tt and the
+bias-ready time-out counted on the sum ring gave 2 failed checks in the
+dead-core case.
 
 The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
 0.11 / 0.13 / 0.10 % over 1.62 to 1.98 V and I_P alone 0.38 / 0.42 / 0.34 %. With both
@@ -104,11 +107,11 @@ past the 120 minutes that CI allows (see the design failure notes). The full
 window is counted by the model, which agrees with these codes within
 model_agreement.
 
-CI took @CI_MIN@ minutes on 8 cores and @RUNMIN@ run-minutes by the start and end
-times of signoff's run folders, against an aim of 30 minutes and a budget of
-140 run-minutes. The 33 trim runs take @TRIM_MIN@ of them. Two locking runs
-shared the machine at the lowest priority. What is not met, and why, is in
-the pending list that CI prints and in the design failure notes under
+By its run folders that run had used 533 run-minutes when it was read, 357
+of them in the 33 trim runs, against a budget of 140 run-minutes and an
+aim of 30 minutes on 8 cores, and it had run for 76 minutes. Two locking
+runs shared the machine at the lowest priority. What is not met, and why,
+is in the pending list that CI prints and in the design failure notes under
 `doc/`. The crossed corners are in `doc/crossed_corners.rst`, and the
 datasheet is `doc/datasheet.rst`.
 
