@@ -72,7 +72,7 @@ OpenROAD flow. The drawn core's own configuration passed in the same run
 | active_current | at most 100 uA | 46.7 uA (tt only) | tt | met | schematic, core extracted |
 | process_order | at least 10 % | 20.1 % (tt only) | tt | met | schematic |
 | process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met | schematic |
-| function_tt, function | done = 1 | 1 / 1 / not finished (tcode 70 / 56, pcode 265 / 140) | ff_hot | met at tt and ss_cold, expected missed at ff_hot (f_P/f_S about 1.44 against the bench's band of 0.6 to 1.4), pending | schematic, core extracted |
+| function_tt, function | done = 1 | 1 / 1 / 0 (tcode 70 / 56 / 92, pcode 265 / 140 / 426) | ff_hot | met at tt and ss_cold, missed at ff_hot (f_P/f_S 1.444 against the bench's band of 0.6 to 1.4), pending | schematic, core extracted |
 | model_agreement (model against transistors) | at most 1 C | 0.003 / 0.16 / 0.06 C (model code 4486 / 4444 / 4532) | ss_cold, 27 C | met | model against schematic, core extracted |
 | logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met | model and RTL (Icarus) |
 | logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met | RTL (Icarus) |
