@@ -23,7 +23,10 @@ let sum_guess = 0
 let ptat_guess = 0
 let ptat_periods = 0
 let tstop = 0
-option reltol=1e-4 trtol=1
+* Each step is judged against its neighbours, so the integration error that
+* all steps share cancels, and the step-to-step noise of a period averages
+* out over 300 of them. reltol 3e-4 is enough for that.
+option reltol=3e-4 trtol=1
 
 * A short run gives both periods, so that the long one is sized to 300 sum
 * periods rather than to a guess for the slowest corner.
