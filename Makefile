@@ -101,9 +101,10 @@ trim-nine: netlists layout
 	tclsh benches/trim_nine.tcl build/trim_nine
 
 # f_P/f_S of the two rings at 1 C steps across their crossing, where they
-# could lock, each step a run in a folder of its own
-LOCK_TT_TEMPS ?= -5 -4 -3 -2 -1
-LOCK_SS_COLD_TEMPS ?= -3 -2 -1 0 1
+# could lock, each step a run in a folder of its own. The crossing lies near
+# -3 C at tt and -1 C at ss_cold.
+LOCK_TT_TEMPS ?= -4 -3 -2
+LOCK_SS_COLD_TEMPS ?= -2 -1 0
 LOCK_STEPS := $(foreach t,$(LOCK_TT_TEMPS),tt/$(t)) $(foreach t,$(LOCK_SS_COLD_TEMPS),ss_cold/$(t))
 lock: netlists layout
 	@mkdir -p build/lock_logs

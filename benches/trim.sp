@@ -34,15 +34,17 @@ let point_supplies = 0 * point_temps
 
 * settings, refined together for the convergence run
 let step = 2n / refine
+let tolerance = 1e-4 / refine
 let base_periods = 4 * refine
-let sum_periods = base_periods
-let ptat_periods = base_periods
-let sum_mid = 0
-let sum_last = 0
-let ptat_mid = 0
-let ptat_last = 0
+let most_periods = 16 * refine
+let drift_bound = 0.05
 
+* Each point's run is stopped and resumed as its record grows. Every value
+* the loop keeps lives in the const plot, and meas results are copied there.
 let index = 0
+let last_temp = 0
+let sum_ns = 0
+let ptat_ns = 0
 while index lt length(point_temps)
   setplot const
   let temp_c = point_temps[index]
@@ -53,93 +55,109 @@ while index lt length(point_temps)
   end
   option temp=$&temp_c
 
-  * A reset restores the netlist's own tolerance, so the tolerance is set
-  * again for every point. At the default trtol of 7 the truncation
-  * error moved the codes by 0.23 % against a run at reltol 1e-5 and a 0.5 ns
-  * step, so trtol stays at 1. At trtol 1 reltol 1e-5 moved the codes by
-  * only 0.006 % against 1e-4 for three times the run time, so reltol is
-  * 3e-4, which the 33 trim runs of a whole run can afford.
-  if refine gt 1
-    option reltol=1.5e-4 trtol=1
-  else
-    option reltol=3e-4 trtol=1
-  end
+  * A reset restores the netlist's own tolerance, so it is set again for
+  * every point. At reltol 3e-4 the step placement moved single periods by
+  * up to 0.07 % and the code by about 0.05 % against reltol 2e-5, and at
+  * 1e-4 by 0.01 %. trtol stays at 1, because the default of 7 moved the
+  * code by up to 0.8 %.
+  option reltol=$&tolerance trtol=1
 
-  * The ring bias takes up to three periods to settle after the rings
-  * start when hot, and one or two when cold.
-  let settle = 0.45u * refine
+  * The ring bias settles within a period when cold, and with a time
+  * constant of about 130 ns at 125 C.
+  let settle = 0.3u * refine
   if temp_c gt 0
-    let settle = 0.45u * refine * (1 + temp_c / 125)
+    let settle = (0.3u + 0.4u * temp_c / 125) * refine
   end
 
-  * The run length follows the slower ring. The first guess covers the PTAT
-  * ring at ss_cold, -40 C. The sum ring's period hardly moves with
-  * temperature and the PTAT ring's scales roughly as 1/T, so later guesses
-  * come from the last point with 10 % to spare. A run that gives too few
-  * edges is repeated twice as long.
-  let period = 380n
+  * One period of each ring after settling sets the record's length.
+  let guess = 400n
   if index gt 0
-    let period = 1.1e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
-    if period lt 1.1e-9 * sum_ns
-      let period = 1.1e-9 * sum_ns
+    let guess = 1.2e-9 * ptat_ns * (last_temp + 273) / (temp_c + 273)
+    if guess lt 1.2e-9 * sum_ns
+      let guess = 1.2e-9 * sum_ns
     end
   end
-  let sum_periods = base_periods
-  let ptat_periods = base_periods
-  let tstop = settle + (sum_periods + 1.5) * period
+  let limit = settle + 2.5 * guess
+  let tstop = settle + (most_periods + 4) * 2 * guess
+  let vhalf = 0
+  let sum_one = 0
+  let ptat_one = 0
+  let sum_first = 0
+  let sum_second = 0
+  let ptat_first = 0
+  let ptat_second = 0
+  delete all
+  stop when time > $&limit
+  tran $&step $&tstop
+  set record = "$curplot"
+  let vhalf = 0.5 * v(vsup)[0]
+  meas tran sum_one TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=2
+  meas tran ptat_one TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=2
+  let const.vhalf = vhalf
+  let const.sum_one = sum_one
+  let const.ptat_one = ptat_one
+  setplot const
+  if sum_one le 0 or ptat_one le 0
+    echo "Error: a temperature ring gave no whole period by $&limit s at point $&index"
+    quit 1
+  end
+  let slower = sum_one
+  if ptat_one gt slower
+    let slower = ptat_one
+  end
+
+  * Both rings are timed over the same number of their own periods, split
+  * into halves. The rings pull each other's periods at their beat, by up
+  * to about 0.05 % near the crossing, so a record whose halves of either
+  * ring differ by more than the bound is doubled, up to 16 periods.
+  let periods = base_periods
   let found = 0
-  let attempt = 0
-  let sum_ns = 0
-  let ptat_ns = 0
-  let drift_pct = 0
-  let sum_drift = 0
-  let ptat_drift = 0
-  while found eq 0 and attempt lt 3
-    let attempt = attempt + 1
-    let sum_mid = sum_periods / 2 + 1
-    let sum_last = sum_periods + 1
-    let ptat_mid = ptat_periods / 2 + 1
-    let ptat_last = ptat_periods + 1
-    tran $&step $&tstop
-    let vhalf = 0.5 * v(vsup)[0]
+  while found eq 0
+    let limit = settle + (periods + 1.2) * slower
+    let mid = periods / 2 + 1
+    let last = periods + 1
+    delete all
+    stop when time > $&limit
+    setplot $record
     let sum_first = 0
     let sum_second = 0
     let ptat_first = 0
     let ptat_second = 0
-    meas tran sum_first TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_mid
-    meas tran sum_second TRIG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_mid TARG v(sum_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.sum_last
-    meas tran ptat_first TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=1 TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid
-    meas tran ptat_second TRIG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_mid TARG v(ptat_clk) VAL=$&vhalf TD=$&const.settle RISE=$&const.ptat_last
-    if sum_first gt 0 and sum_second gt 0 and ptat_first gt 0 and ptat_second gt 0
-      let const.found = 1
-      let const.sum_ns = (sum_first + sum_second) * 1e9 / const.sum_periods
-      let const.ptat_ns = (ptat_first + ptat_second) * 1e9 / const.ptat_periods
-
-      * Drift between the two halves of each ring's record, in percent. The
-      * rings pull each other's periods at their beat by up to 0.04 %, so the
-      * halves of four periods can differ by up to about 0.09 % while the
-      * code of the whole record stays within about 0.04 %. Holding the
-      * halves to 0.05 % takes eight to sixteen periods a point, which the
-      * 33 trim runs of a whole run can't afford, so the drift is printed
-      * and not enforced.
-      let const.sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
-      let const.ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
-      let const.drift_pct = const.sum_drift
-      if const.ptat_drift gt const.sum_drift
-        let const.drift_pct = const.ptat_drift
-      end
-    else
-      let const.tstop = 2 * const.tstop
-    end
+    resume
+    meas tran sum_first TRIG v(sum_clk) VAL=$&const.vhalf TD=$&const.settle RISE=1 TARG v(sum_clk) VAL=$&const.vhalf TD=$&const.settle RISE=$&const.mid
+    meas tran sum_second TRIG v(sum_clk) VAL=$&const.vhalf TD=$&const.settle RISE=$&const.mid TARG v(sum_clk) VAL=$&const.vhalf TD=$&const.settle RISE=$&const.last
+    meas tran ptat_first TRIG v(ptat_clk) VAL=$&const.vhalf TD=$&const.settle RISE=1 TARG v(ptat_clk) VAL=$&const.vhalf TD=$&const.settle RISE=$&const.mid
+    meas tran ptat_second TRIG v(ptat_clk) VAL=$&const.vhalf TD=$&const.settle RISE=$&const.mid TARG v(ptat_clk) VAL=$&const.vhalf TD=$&const.settle RISE=$&const.last
+    let const.sum_first = sum_first
+    let const.sum_second = sum_second
+    let const.ptat_first = ptat_first
+    let const.ptat_second = ptat_second
     setplot const
-    destroy all
+    if sum_first le 0 or sum_second le 0 or ptat_first le 0 or ptat_second le 0
+      echo "Error: a temperature ring gave fewer than $&periods periods by $&limit s at point $&index"
+      quit 1
+    end
+    let sum_drift = 200 * abs(sum_second - sum_first) / (sum_second + sum_first)
+    let ptat_drift = 200 * abs(ptat_second - ptat_first) / (ptat_second + ptat_first)
+    let drift_pct = sum_drift
+    if ptat_drift gt sum_drift
+      let drift_pct = ptat_drift
+    end
+    if drift_pct le drift_bound
+      let found = 1
+    else
+      if periods ge most_periods
+        echo "Error: the halves of a record of $&periods periods differ by $&drift_pct % at point $&index, over the bound of $&drift_bound %"
+        quit 1
+      end
+      let periods = 2 * periods
+    end
   end
-
-  if found eq 0
-    echo "Error: a temperature ring gave too few edges at point $&index"
-    quit 1
-  end
-  print temp_c sum_ns ptat_ns drift_pct
+  let sum_ns = (sum_first + sum_second) * 1e9 / periods
+  let ptat_ns = (ptat_first + ptat_second) * 1e9 / periods
+  print temp_c periods sum_ns ptat_ns drift_pct
+  delete all
+  destroy all
 
   let last_temp = temp_c
   let index = index + 1
