@@ -2,7 +2,7 @@ Ducat model bench: core currents and VBE at the model's fit points
 
 * The header, core and bias-ready comparator as in ducat_analog, awake, with
 * each ring copy loaded by a stopped ducat_ring. The copies are the rings' own
-* currents (2 I_P and I_P + I_V). The model bench fills in the points, each a
+* currents (1.86 I_P and I_P + I_V). The model bench fills in the points, each a
 * temperature and a supply.
 
 * supply and header, awake

@@ -10,7 +10,7 @@ Ducat supply bench: code and core currents over 1.62 to 1.98 V at 27 C
 
 * A second header and core on the same supply, loaded by stopped rings and a
 * comparator, give the core's own currents through ammeters without probing
-* inside the macro. Its PTAT-ring output carries 2 I_P and its sum-ring
+* inside the macro. Its PTAT-ring output carries 1.86 I_P and its sum-ring
 * output I_P + I_V.
 Xheader_probe VDD vdda_probe 0 sleep ducat_header
 Xcore_probe vdda_probe 0 sleep ip_probe is_probe ipc_probe ivc_probe ducat_core
@@ -157,7 +157,7 @@ while index lt length(point_temps)
   let sum_ns = (sum_first + sum_second) * 1e9 / periods
   let ptat_ns = (ptat_first + ptat_second) * 1e9 / periods
 
-  * probe core's outputs: 2 I_P for the PTAT ring and I_P + I_V for the sum ring
+  * probe core's outputs: 1.86 I_P for the PTAT ring and I_P + I_V for the sum ring
   setplot $record
   meas tran ip_ring_a AVG i(Vip) FROM=$&const.settle TO=$&const.limit
   meas tran is_ring_a AVG i(Vis) FROM=$&const.settle TO=$&const.limit

@@ -439,8 +439,8 @@ set table {
     MP1B  pfet_01v8_lvt 0.5 80 2 {d1 pg p1x VDDA}
     MP2A  pfet_01v8_lvt 4 10 2 {p2x pg VDDA VDDA}
     MP2B  pfet_01v8_lvt 0.5 80 2 {ng pg p2x VDDA}
-    MOP1A pfet_01v8_lvt 4 20 4 {mop1x pg VDDA VDDA}
-    MOP1B pfet_01v8_lvt 0.5 160 4 {mop1c pg mop1x VDDA}
+    MOP1A pfet_01v8_lvt 4 18.6 4 {mop1x pg VDDA VDDA}
+    MOP1B pfet_01v8_lvt 0.5 148.8 4 {mop1c pg mop1x VDDA}
     MOP2A pfet_01v8_lvt 4 10 2 {mop2x pg VDDA VDDA}
     MOP2B pfet_01v8_lvt 0.5 80 2 {mop2c pg mop2x VDDA}
     MOP3A pfet_01v8_lvt 4 10 2 {mop3x pg VDDA VDDA}

@@ -13,7 +13,7 @@
 module ducat_model #(
   parameter real TEMP_C         = 27.0,
   parameter real AREA_RATIO     = 8.0,
-  parameter real PTAT_COPY      = 2.0,
+  parameter real PTAT_COPY      = 1.86,
   parameter real PTAT_RING_GAIN = 1.0,
   parameter real SUM_RING_GAIN  = 1.0,
 

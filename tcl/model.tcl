@@ -5,7 +5,7 @@ namespace eval model {
     variable charge 1.602176634e-19
     variable window 4096
     variable area_ratio 8.0
-    variable ptat_copy 2.0
+    variable ptat_copy 1.86
 
     # fields after the tag of each record that the decks print
     variable fields {

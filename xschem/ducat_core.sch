@@ -120,13 +120,13 @@ C {lab_pin.sym} 2120 -580 0 1 {name=l77 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2120 -520 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 -550 0 0 {name=l79 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2120 -550 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -550 0 0 {name=MOP1A L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {two units of the I_P copy, so that the PTAT ring runs at the sum ring's current near 20 C} 2340 -505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -550 0 0 {name=MOP1A L=4 W=18.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.86 units of the I_P copy, so that the PTAT ring runs at the sum ring's current near 20 C with R2 of 34 units} 2340 -505 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -520 0 1 {name=l81 sig_type=std_logic lab=mop1x}
 C {lab_pin.sym} 2420 -580 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2380 -550 0 0 {name=l83 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2420 -550 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -550 0 0 {name=MOP1B L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -550 0 0 {name=MOP1B L=0.5 W=148.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -520 0 1 {name=l85 sig_type=std_logic lab=mop1c}
 C {lab_pin.sym} 2720 -580 0 1 {name=l86 sig_type=std_logic lab=mop1x}
 C {lab_pin.sym} 2680 -550 0 0 {name=l87 sig_type=std_logic lab=pg}
