@@ -102,9 +102,9 @@ trim-nine: netlists layout
 
 # f_P/f_S of the two rings at 1 C steps across their crossing, where they
 # could lock, each step a run in a folder of its own. The crossing lies near
-# -3 C at tt and -1 C at ss_cold.
-LOCK_TT_TEMPS ?= -4 -3 -2
-LOCK_SS_COLD_TEMPS ?= -2 -1 0
+# 17 C at tt and 20 C at ss_cold.
+LOCK_TT_TEMPS ?= 16 17 18
+LOCK_SS_COLD_TEMPS ?= 19 20 21
 LOCK_STEPS := $(foreach t,$(LOCK_TT_TEMPS),tt/$(t)) $(foreach t,$(LOCK_SS_COLD_TEMPS),ss_cold/$(t))
 lock: netlists layout
 	@mkdir -p build/lock_logs

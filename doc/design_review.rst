@@ -152,9 +152,8 @@ and says where that row is still unmet.
        0.05 %, and a run whose successive periods still drift beyond that
        is not taken as settled (see R18).
      - the convergence run (``make convergence``) in the design failure
-       notes, and the drift of the halves that the trim and supply benches
-       print (worst_drift_pct). The 0.05 % bound on it is not enforced and
-       stands in the pending list.
+       notes, and the 0.05 % bound on the halves of each record, which the
+       trim and supply benches enforce (see R18)
    * - R14
      - Wake at ss_cold, -40 C, for any conversion after the first of a
        burst. After 1 us of sleep the start-up node kept up to 0.6 V and
@@ -210,13 +209,15 @@ and says where that row is still unmet.
        8 cores (about 280 run-minutes).
      - serious
      - Five temperature points, the goals removed, and settling longer when
-       hot. A version that stopped on halves over 0.05 % needed eight to
-       sixteen periods a point against the rings' beat and took CI past
-       its 120 minutes, so the benches time four periods and print the
-       drift. The bound and the CI budget are open.
-     - the convergence run and the nine-point comparison in the design
-       failure notes, the wall time and run-minutes that .ci/run prints,
-       and the pending list (record drift and CI time)
+       hot. Each point's run is stopped once four periods of each ring are
+       timed, and resumed for eight, then sixteen periods while the halves
+       of either ring differ by more than 0.05 %. Past that the bench ends
+       with an error. The benches run at reltol 1e-4, because at 3e-4 the
+       step placement alone moved single periods by up to 0.07 %. The CI
+       budget is open.
+     - the benches themselves, the convergence run and the nine-point
+       comparison in the design failure notes, the wall time and
+       run-minutes that .ci/run prints, and the pending list (CI time)
    * - R19
      - ss, 1.62 V, -40 C operating point of the drawn core: the replica's
        upper device MN3B sits 1.4 VT into triode, and MP1B, MNA and MP2B

@@ -601,6 +601,45 @@ Drift bound held only at a cost that CI can't carry
    from 0.42 to 0.89 C, because the trim points carry the error to the
    ends. The 0.05 % bound on the halves stands in the pending list.
 
+Step placement, not the rings' pull, set most of the half-record drift
+   Timing 13 periods of the sum ring and 19 of the PTAT ring at tt, 125 C
+   (scratch runs of the trim circuit on 2026-12-21) against a reference at
+   reltol 2e-5 and a 0.5 ns step, single periods scattered by up to 0.07 %
+   at reltol 3e-4 and trtol 1 and the four-period ratio read 0.04 to 0.06 %
+   low, while at reltol 1e-4 the ratio read 0.01 % low and the halves of four
+   periods agreed within 0.02 %. Each ring alone at reltol 2e-5 repeats its
+   period within 5 ppm once settled. Gear integration, bypass, a looser
+   abstol or chgtol, and the default trtol with a tighter reltol all gave
+   the same or larger errors for the same or more time. The trim and supply
+   benches now run at reltol 1e-4 and trtol 1, about 1.35 times the
+   iterations of 3e-4.
+
+The rings pull each other through VDDA at their beat
+   With both rings running, their periods move together at the beat of the
+   two rings, by up to about 0.045 % at ss_cold, -40 C, where the beat takes
+   eight sum-ring periods (scratch runs at reltol 1e-4 and 2e-5 agree). The
+   fault was located with test circuits at that point: 5 pF on the core's
+   cascode or mirror gates (vf, vc, pg), a separate enable buffer for each
+   ring, a second core feeding the sum ring and a 10 pF capacitor on VDDA all
+   left it in place. A header of its own for each ring cut it to about
+   0.02 %, and 5 pF on each ring's bias input to 0.03 %. The rings draw a
+   mean current from VDDA that depends on their relative phase, so VDDA
+   moves at the beat frequency, a few hundred kHz, which a capacitor of that
+   size does not filter. This replaces the conclusion of the capacitor entry
+   above. The circuit was not changed, because the locking run shows no
+   lock (entry below), and the benches extend a record where the pull
+   shows, as the next entry says.
+
+Records that grow where the beat shows
+   The trim and supply benches stop the transient once four periods of each
+   ring have been timed after settling, compare the halves of each ring's
+   record and resume the same run for eight, then sixteen periods while the
+   halves differ by more than 0.05 %, and end with an error past that. In
+   the first runs only the slow beats needed more (ss_cold at -40 C and ff_hot
+   at 65 C took eight periods). Settling is 0.3 us below 0 C and rises to
+   0.7 us at 125 C, because the ring bias settles within a period when cold
+   and with a time constant of about 130 ns at 125 C.
+
 Convergence of the five-point bench
    The convergence run of the five-point bench (eight periods of each ring,
    normal settings against tolerance and step halved and settling and
