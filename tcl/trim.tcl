@@ -144,7 +144,7 @@ proc trim::drift {records} {
 
 # Supply bench: code shift in C, and the spreads of the core's I_P and of
 # I_P/(I_P + I_V) in percent of their means. The core's PTAT-ring output
-# carries 2 I_P and its sum-ring output I_P + I_V, and a constant factor
+# carries 1.86 I_P and its sum-ring output I_P + I_V, and a constant factor
 # leaves a relative spread unchanged. Records at 27 C carry the supply
 # sweep, those at 25 and 105 C the slope.
 proc trim::supply {records bits} {
@@ -160,7 +160,7 @@ proc trim::supply {records bits} {
             set ptat [dict get $record ip_ring_ua]
             set sum [dict get $record is_ring_ua]
             if {$ptat <= 0 || $sum <= 0} {
-                error "the core current is not positive: 2 I_P $ptat uA, I_P + I_V $sum uA"
+                error "the core current is not positive: PTAT-ring copy $ptat uA, I_P + I_V $sum uA"
             }
             lappend currents $ptat
             lappend ratios [expr {double($ptat) / $sum}]

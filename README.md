@@ -8,16 +8,16 @@ code, then powers its analog side down again. It runs from 1.62 to 1.98 V.
 The temperature is turned into the ratio of two ring-oscillator frequencies. A
 self-biased delta-VBE core makes a PTAT current I_P = VT ln(8)/R1 and, through
 an lvt replica follower, a current I_V = VBE/R2. One current-starved ring runs
-from two units of the core's I_P copy and a matched ring from a copy of
+from 1.86 units of the core's I_P copy and a matched ring from a copy of
 I_P + I_V, so that both run at the same current near 20 C. The sequencer
 counts the PTAT ring over 2^W periods of the sum ring, so the code is
 
-    D_T = 2^W * f_P / f_S  ~  2^W * 2 I_P / (I_P + I_V)
+    D_T = 2^W * f_P / f_S  ~  2^W * 1.86 I_P / (I_P + I_V)
 
 Ring capacitance, threshold and resistor value cancel to first order in the
 ratio, and so does the part of each ring period that does not scale with its
 current, where the two currents are equal. At W = 12 the code runs from about
-3600 at -40 C to 5800 at 125 C, about 13 codes per C. A plain inverter ring
+3400 at -40 C to 5400 at 125 C, about 12 codes per C. A plain inverter ring
 counted over 64 periods of the 8 MHz clock gives the process code. Everything
 analog sits behind a PMOS header and is powered only during a conversion.
 
