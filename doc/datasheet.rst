@@ -5,16 +5,16 @@ Ducat is a duty-cycled temperature and process monitor macro for SKY130. On
 each rising edge of ``en`` it powers its analog side, returns a 13-bit
 temperature code and a 10-bit process code, and powers the analog side down
 again. The temperature code is the count of a ring oscillator running from
-twice the PTAT current over 2^W periods of a matched ring that runs from the
-PTAT current plus a VBE/R current, so it follows
+1.86 times the PTAT current over 2^W periods of a matched ring that runs
+from the PTAT current plus a VBE/R current, so it follows
 
-    D_T = 2^W f_P / f_S  ~  2^W 2 I_P / (I_P + I_V)
+    D_T = 2^W f_P / f_S  ~  2^W 1.86 I_P / (I_P + I_V)
 
 with I_P = VT ln(8)/R1 from a self-biased delta-VBE core and I_V = VBE/R2.
 Ring capacitance, thresholds and the resistor's value cancel to first order,
 and because both rings run at the same current near 20 C, so does most of
 the part of each ring period that does not scale with its current. The code
-rises with temperature by about 13 codes per C at W = 12 and must be trimmed
+rises with temperature by about 12 codes per C at W = 12 and must be trimmed
 at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
@@ -208,7 +208,7 @@ averaging and integrated from 1 Hz (``make noise``). It was last run on
 2026-12-20 on the circuit with the PTAT ring on a 1:1 copy of I_P, where it
 gave 0.98 / 0.91 / 1.08 codes rms at tt / ss_cold / ff_hot on that circuit's
 12-bit scale (about 0.16 C rms), nearly all of it flicker noise of the
-mirror and bias devices. It has not been run again on the 2:1 copy. The
+mirror and bias devices. It has not been run again on the present copy. The
 rings' ten starving devices are left out of it, which the deck's comment
 estimates at a tenth of the bias chain's variance. Shorter windows lose
 resolution in proportion to 2^W.
@@ -332,7 +332,7 @@ Layout
 The core (nine pnp units in a 3x3 common centroid with Q1 in the centre, the
 weak-inversion pair and mirrors interdigitated with dummies, R1 and R2 as
 interleaved res_high_po segments, guard rings) is drawn by a Magic script and
-measures 118.6 um by 236.0 um (27998 um2). It is DRC clean and matches its
+measures 124.4 um by 235.7 um (29318 um2). It is DRC clean and matches its
 schematic in LVS. The rings, the comparator, the header and the isolation
 cells are not drawn yet.
 

@@ -171,14 +171,12 @@ and says where that row is still unmet.
      - serious
      - Each stage delay holds a part that does not scale with 1/I, and the
        PTAT ring ran at half the sum ring's current, so that part did not
-       cancel. The PTAT ring now runs from two units of the core's cascoded
-       I_P copy, so both rings run at the same current near 20 C, and
-       tcode has 13 bits.
-     - supply_shift at every corner (0.65 to 0.67 C on the eight-period
-       bench, more on the four-period bench of the last whole run, pending)
-       and residual at every corner (still missed at ss_cold, where the
-       rings bend the code differently from the other corners; pending),
-       residual_mismatch
+       cancel. The PTAT ring now runs from 1.86 units of the core's cascoded
+       I_P copy, which with R2 of 34 units puts both rings at the same
+       current near 20 C, and tcode has 13 bits.
+     - supply_shift at every corner, and residual at every corner (still
+       missed at ss_cold, where the rings bend the code differently from
+       the other corners; pending), residual_mismatch
    * - R16
      - The R15 fix at the temperature where f_P = f_S. Two rings at the
        same frequency on one VDDA can pull each other into lock, which

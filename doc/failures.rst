@@ -678,8 +678,9 @@ Supply shift read higher on the four-period bench
    reltol 3e-4 and R2 of 34 units in the whole run of facfc2a, over the
    limit at tt and ss_cold, where the halves of its records differed by up to
    0.09 %. The row had left the pending list after the eight-period runs
-   and is back in it. How much of the difference comes from the shorter
-   record, the tolerance or R2 has not been run apart.
+   and is back in it. The runs of the next entries split the difference:
+   the record and tolerance moved it little, and R2 of 34 units with the
+   2:1 copy left the rings 9 % apart in current at 27 C.
 
 Macro bench band and R2 of 34 units
    The macro bench needs f_P/f_S in 0.6 to 1.4, a band set for the plan's
@@ -687,5 +688,36 @@ Macro bench band and R2 of 34 units
    125 C is about 1.44 (trim bench of the whole run of facfc2a), against
    1.38 at 29 units, so the macro bench at ff_hot reads done = 0. The band
    is what catches a miswired ring, so it stays, R2 stays at 34 units for
-   residual_mismatch, and the function row stands in the pending list.
+   residual_mismatch, and the function row stood in the pending list until
+   the copy moved to 1.86 units (next entry), which brings the ratio at
+   ff_hot, 125 C to 1.35.
 
+Supply shift of the 2:1 copy at R2 of 34 units
+   On the reltol 1e-4 bench the supply shift still read 1.73 / 1.64 / 1.80 C
+   at tt / ss_cold / ff_hot (signoff sim runs of commit e811b94), so the
+   four-period records of the earlier whole run were not the main cause.
+   With R2 of 34 units I_V is about 16 % below I_P at 27 C, so the PTAT ring
+   on two units of I_P ran about 9 % above the sum ring's current there, and
+   their fixed delays no longer cancelled. R2 sets the curvature and can't
+   also set the crossing, so the copy was changed instead. The PTAT ring now
+   runs from 1.86 units of the I_P copy (MOP1A and MOP1B at 0.93 of two
+   units, drawn as four fingers of 4.65 and 37.2 um), which puts the
+   crossing near 17 C at tt and 20 C at ss_cold. A mismatch of this ratio is
+   a gain error, which the trim removes. The supply shift fell to
+   0.81 / 0.90 / 0.91 C, f_P/f_S at ff_hot, 125 C fell from 1.444 to 1.350,
+   inside the macro bench's band, and the residual moved little (0.52 /
+   3.48 / 1.73 C against 0.47 / 3.27 / 1.81 C, signoff sim runs of commit
+   4a1b794). The drawn core passed its own configuration again.
+
+Residual at ss_cold on the 1.86-unit copy
+   With the new copy the -40 C code lies 3.17 C under the trim line at
+   ss_cold, 0.13 C over it at tt and 1.45 C over it at ff_hot (signoff sim
+   runs of commit 4a1b794, before the 3.6-count counting error is added).
+   The corners part by 4.6 C at -40 C, where the PTAT ring runs 18 % below
+   the sum ring's current and the slow corner's fixed delays are the
+   largest share of a period. R2 moves all three corners together, so the
+   best it can do is about 2.3 C at both ends plus the counting error,
+   over the 2.5 C limit. This is the fourth attempt on the rings at one
+   current (R2 of 29, 33 and 34 units with two units of the copy, then
+   1.86 units). A stage whose fixed delay is a smaller share of its period
+   at ss, 1.62 V, -40 C is what is left to try.
