@@ -35,7 +35,7 @@ proc synthetic {} {
         set vbe [expr {$vbe_0 + $vbe_tc1 * $dt + $vbe_tc2 * $dt * $dt}]
         set ip [expr {[model::thermal_voltage $temp] * log(8) / $r1 * (1 + $ip_vc1 * $dv)}]
         set iv [expr {$vbe / $r2 * (1 + $iv_vc1 * $dv)}]
-        set ip_ring [expr {2 * $ip}]
+        set ip_ring [expr {1.86 * $ip}]
         set is_ring [expr {$ip + $iv}]
         lappend cores [dict create index $index temp $temp supply $supply ip_ring $ip_ring is_ring $is_ring vbe $vbe]
         set exponent [expr {$exponent_0 + $exponent_tc1 * $dt + $exponent_vc1 * $dv}]
@@ -121,15 +121,15 @@ test fit-synthetic {the fit gives back the parameters of a known model} -body {
         [near [dict get $p WAKE_VC1] -0.5 1e-7]
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
-test core-currents {ring copies of 2.4 and 3.0 uA are I_P 1.2 uA and I_V 1.8 uA} -body {
-    lassign [model::core_currents [dict create ip_ring 2.4e-6 is_ring 3.0e-6]] ip iv
+test core-currents {ring copies of 2.232 and 3.0 uA are I_P 1.2 uA and I_V 1.8 uA} -body {
+    lassign [model::core_currents [dict create ip_ring 2.232e-6 is_ring 3.0e-6]] ip iv
     list [near $ip 1.2e-6 1e-15] [near $iv 1.8e-6 1e-15]
 } -result {1 1}
 
 test fit-copy {the fit hands its PTAT copy ratio to the model} -body {
     lassign [synthetic] cores rings procrings wakes
     dict get [model::fit $cores $rings $procrings $wakes 27 1.8] PTAT_COPY
-} -result 2.0
+} -result 1.86
 
 test fit-missing-ring {a core point without its ring records is refused} -body {
     lassign [synthetic] cores rings procrings wakes
