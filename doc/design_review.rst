@@ -184,11 +184,12 @@ and says where that row is still unmet.
        four periods.
      - serious
      - Each ring keeps its own bias branch from its own cascoded copy. The
-       rings still pull each other's periods at their beat by up to 0.04 %
-       (design failure notes), which is not lock but sets the record length
-       of the trim and supply benches.
-     - the locking run (``make lock``) in the design failure notes, of which
-       only the step nearest the crossing at each corner has run (pending)
+       rings still pull each other's periods through VDDA at their beat by
+       up to 0.05 %, and at the crossing they pull toward lock (design
+       failure notes). A header of its own for each ring is the fix still
+       to be made.
+     - the locking run (``make lock``) in the design failure notes, which
+       misses the 0.03 % bound at tt and ss_cold (pending)
    * - R17
      - Macro at ss_cold, 125 C. bias_ready only says that I_P has passed
        I_V/4; it rose 1.11 us after en while the drawn core reached 1 % of

@@ -626,9 +626,9 @@ The rings pull each other through VDDA at their beat
    mean current from VDDA that depends on their relative phase, so VDDA
    moves at the beat frequency, a few hundred kHz, which a capacitor of that
    size does not filter. This replaces the conclusion of the capacitor entry
-   above. The circuit was not changed, because the locking run shows no
-   lock (entry below), and the benches extend a record where the pull
-   shows, as the next entry says.
+   above. The circuit has not been changed yet. The benches extend a record
+   where the pull shows, as the next entry says, and the locking run shows
+   the pull at the crossing (entry below).
 
 Records that grow where the beat shows
    The trim and supply benches stop the transient once four periods of each
@@ -655,21 +655,28 @@ Five temperature points against nine
    commit a5c9eb4, on 2026-12-21) gives the same worst residual as its own
    five points, 2.522 C at tt and 1.208 C at ss_cold, because the worst
    point is -40 C at both. The interior points stayed within 0.41 C of the
-   trim line there. The nine-point run was not repeated at R2 of 34 units,
-   where the -40 C error is much smaller (+0.14 C at tt), so an interior
-   point could set the worst residual there.
+   trim line there. At R2 of 34 units and on the 1.86-unit copy
+   (``make trim-nine`` on commit 7184240, on 2026-12-21, with the present
+   bench) the nine points again give the worst residual of their own five,
+   0.531 C at tt (set at 125 C) and 3.472 C at ss_cold (set at -40 C).
 
 
-Locking run not yet taken
-   ``make lock`` times both rings over 300 sum-ring periods a step, more
-   than an hour of one core each at the present cost of the rings. Steps at
-   the crossing of R2 of 29 units (near 20 C) were stopped when R2 moved to
-   34 units, which moves the crossing to about -3 C at tt and -1 C at
-   ss_cold. Two steps on the final circuit (tt at -3 C, ss_cold at 2 C) had
-   not finished when the whole run needed the machine. What is known so far
-   is the pull of the rings at their beat, up to 0.04 % of a period at
-   points away from the crossing (entry on the record halves above). The
-   locking range itself is still to be recorded.
+Rings pull toward lock at their crossing
+   ``make lock`` on the 1.86-unit copy (commit 7184240, on 2026-12-21, 300
+   sum-ring periods a step at reltol 3e-4, steps at 16, 17 and 18 C at tt
+   and at 19, 20 and 21 C at ss_cold) puts f_P = f_S at 16.9 C at tt and
+   19.3 C at ss_cold. The middle step lies 0.079 % (tt) and 0.046 %
+   (ss_cold) under the line through its neighbours, against the plan's
+   0.03 %. At tt, 17 C the two rings ran within 0.012 % of one frequency
+   where the line says 0.09 %, so they pull into lock, or close to it, over
+   a few tenths of a degree around the crossing, and the code can stick
+   there. The halves of a 300-period record differ by up to 0.065 % at the
+   crossing. The pull goes through VDDA (entry above). Five steps a corner
+   were planned, and the outer two of each were stopped to leave the
+   machine to the whole run. The earlier steps at the crossing of R2 of 29
+   units and of two units of the copy were stopped unfinished when the
+   circuit changed. Not fixed yet: a header of its own for each ring is the
+   next step.
 
 Supply shift read higher on the four-period bench
    The supply bench gave 0.65 / 0.66 / 0.67 C at tt / ss_cold / ff_hot with
