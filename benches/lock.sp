@@ -1,7 +1,7 @@
 Ducat locking run: f_P/f_S of the two rings over 300 sum-ring periods
 
-* Both rings of ducat_analog run from the core's own copies on the shared
-* header, so any pull between them is in the circuit. The corner sets the
+* Both rings of ducat_analog run from the core's own copies on their own
+* headers, so any pull between them is in the circuit. The corner sets the
 * temperature, and make lock steps it by 1 C across the crossing.
 * KLU runs the two rings in about 60 % of the time that the default solver takes.
 .option klu

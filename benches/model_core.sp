@@ -1,6 +1,6 @@
 Ducat model bench: core currents and VBE at the model's fit points
 
-* The header, core and bias-ready comparator as in ducat_analog, awake, with
+* The headers, core and bias-ready comparator as in ducat_analog, awake, with
 * each ring copy loaded by a stopped ducat_ring. The copies are the rings' own
 * currents (1.86 I_P and I_P + I_V). The model bench fills in the points, each a
 * temperature and a supply.
@@ -11,14 +11,16 @@ Rsup vsup VDD 1
 Vawake awake 0 {vdd}
 Xdriver awake 0 0 VDD VDD sleep sky130_fd_sc_hd__inv_2
 Xheader VDD VDDA 0 sleep ducat_header
+Xheader_p VDD VDDA_P 0 sleep ducat_header
+Xheader_s VDD VDDA_S 0 sleep ducat_header
 
 Xcore VDDA 0 sleep ip_ring is_ring ip_cmp iv_cmp ducat_core
 
 * next stages, with ammeters on the ring copies
 Vip ip_ring ip_load 0
 Vis is_ring is_load 0
-Xring_p VDDA 0 ip_load 0 ptat_out ducat_ring
-Xring_s VDDA 0 is_load 0 sum_out ducat_ring
+Xring_p VDDA_P 0 ip_load 0 ptat_out ducat_ring
+Xring_s VDDA_S 0 is_load 0 sum_out ducat_ring
 Xready VDDA 0 ip_cmp iv_cmp sleep ready ducat_ready
 
 .control

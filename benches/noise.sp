@@ -10,12 +10,14 @@ Ducat code noise estimate from the bias chain's .noise
 * at its own current, and each sets a tenth of the period, so together they
 * add about a tenth of a single device's variance.
 
-* supply, awake through the header
+* supply, awake through the headers
 Vsup vsup 0 {vdd}
 Rsup vsup VDD 1
 Vawake awake 0 {vdd}
 Xdriver awake 0 0 VDD VDD sleep sky130_fd_sc_hd__inv_2
 Xheader VDD VDDA 0 sleep ducat_header
+Xheader_p VDD VDDA_P 0 sleep ducat_header
+Xheader_s VDD VDDA_S 0 sleep ducat_header
 Xcore VDDA 0 sleep ip_ring is_ring ip_cmp iv_cmp ducat_core
 Xready VDDA 0 ip_cmp iv_cmp sleep ready ducat_ready
 
@@ -23,8 +25,8 @@ Xready VDDA 0 ip_cmp iv_cmp sleep ready ducat_ready
 Ven en 0 0
 Vip ip_ring ip_in 0
 Vis is_ring is_in 0
-Xptat VDDA 0 ip_in en ptat_out ducat_ring
-Xsum VDDA 0 is_in en sum_out ducat_ring
+Xptat VDDA_P 0 ip_in en ptat_out ducat_ring
+Xsum VDDA_S 0 is_in en sum_out ducat_ring
 Xiso_p ptat_out 0 0 0 VDD VDD ptat_clk sky130_fd_sc_hd__lpflow_inputiso0p_1
 Xiso_s sum_out 0 0 0 VDD VDD sum_clk sky130_fd_sc_hd__lpflow_inputiso0p_1
 

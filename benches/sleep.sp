@@ -1,4 +1,4 @@
-Ducat sleep bench: supply current of the analog side behind its header, asleep
+Ducat sleep bench: supply current of the analog side behind its headers, asleep
 
 * The macro never wakes. Leakage is averaged over the second half of the run,
 * after the collapsed VDDA and the isolation cells have settled.

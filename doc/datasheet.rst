@@ -37,7 +37,7 @@ Pins
      - Function
    * - VDD, VSS
      - supply
-     - 1.62 to 1.98 V. The analog side sits behind an internal PMOS header.
+     - 1.62 to 1.98 V. The analog side sits behind internal PMOS headers.
    * - clk
      - in
      - 8 MHz reference clock
@@ -304,7 +304,7 @@ Process code
 .. image:: datasheet_process.png
    :alt: Process code of the ss, tt and ff sections at 27 C and 1.8 V
 
-The process ring runs from VDDA behind the header, with two or three
+The process ring runs from VDDA behind the core's header, with two or three
 minimum-length devices in series in each pull path. At 27 C and 1.8 V the ss,
 tt and ff sections of the kit give pcode 214, 268 and 322, so
 adjacent corners are 20.1 % apart (limit 10 %). The ring stays below 100 MHz
@@ -333,7 +333,7 @@ The core (nine pnp units in a 3x3 common centroid with Q1 in the centre, the
 weak-inversion pair and mirrors interdigitated with dummies, R1 and R2 as
 interleaved res_high_po segments, guard rings) is drawn by a Magic script and
 measures 124.4 um by 235.7 um (29318 um2). It is DRC clean and matches its
-schematic in LVS. The rings, the comparator, the header and the isolation
+schematic in LVS. The rings, the comparator, the headers and the isolation
 cells are not drawn yet.
 
 The sequencer goes through the stock sky130_fd_sc_hd flow. It routes with no

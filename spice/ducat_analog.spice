@@ -2,15 +2,21 @@
 
 .subckt ducat_analog VDD VSS sleep tring_en pring_en sum_clk ptat_clk proc_clk bias_ready
 
-* switched supply
+* switched supplies: one header for the core, the process ring and the
+* comparator, and one for each temperature ring. On one shared header the
+* rings pulled each other's periods through VDDA at their beat and toward
+* lock at their crossing; on headers of their own they meet only through
+* the supply pin.
 Xheader VDD VDDA VSS sleep ducat_header
+Xheader_ptat VDD VDDA_P VSS sleep ducat_header
+Xheader_sum VDD VDDA_S VSS sleep ducat_header
 
 * bias
 Xcore VDDA VSS sleep ip_ring is_ring ip_cmp iv_cmp ducat_core
 
-* temperature rings, one layout used twice
-Xptat VDDA VSS ip_ring tring_en ptat_out ducat_ring
-Xsum VDDA VSS is_ring tring_en sum_out ducat_ring
+* temperature rings, one layout used twice, each on its own header
+Xptat VDDA_P VSS ip_ring tring_en ptat_out ducat_ring
+Xsum VDDA_S VSS is_ring tring_en sum_out ducat_ring
 
 * process ring
 Xproc VDDA VSS pring_en proc_out ducat_procring

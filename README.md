@@ -19,7 +19,10 @@ ratio, and so does the part of each ring period that does not scale with its
 current, where the two currents are equal. At W = 12 the code runs from about
 3400 at -40 C to 5400 at 125 C, about 12 codes per C. A plain inverter ring
 counted over 64 periods of the 8 MHz clock gives the process code. Everything
-analog sits behind a PMOS header and is powered only during a conversion.
+analog sits behind PMOS headers and is powered only during a conversion: one
+for the core, the process ring and the comparator, and one for each
+temperature ring, so that the rings do not pull each other through a shared
+supply.
 
 A conversion starts on a rising en. The sequencer releases sleep, waits for
 the bias-ready comparator, lets the bias settle for 4 us (32 clk periods),
@@ -29,19 +32,19 @@ pcode, raises ready and puts the analog side back to sleep. A low en puts it
 to sleep at once, without clk.
 
 ```
- VDD ──┬────────────────────────────────────────────────────────────────┐
-       │ ducat_header (sleep)                                           │
-     VDDA ─┬──────────────┬──────────────────┬──────────────┐           │
-           │ ducat_core   │ ducat_ring (x2)   │ ducat_procring│           │
-           │  ip_ring ────┼─> PTAT ring ── ptat_out ─┐        │           │
-           │  is_ring ────┼─> sum ring  ── sum_out ──┤        │           │
-           │  ip_cmp,     │                 proc_out ┤<───────┘           │
-           │  iv_cmp ──> ducat_ready ── ready_out ───┤                    │
-           │                                         v                    │
-           │                      isolation cells (kit lpflow_inputiso0p, on VDD)
-           │                                         v                    │
-           └── sleep, tring_en, pring_en <──── ducat_seq (SystemVerilog, on VDD) <── clk, rst_n, en, window
-                                                     └──> tcode, pcode, ready, error
+ VDD ──┬──────────────────────┬───────────────────┐
+       │ ducat_header (sleep) │ ducat_header      │ ducat_header
+     VDDA                   VDDA_P              VDDA_S
+       │ ducat_core           │                   │
+       │  ip_ring ──────────> PTAT ring ─────────┼──────── ptat_out ───┐
+       │  is_ring ──────────────────────────────> sum ring ─ sum_out ──┤
+       │ ducat_procring ──────────────────────────────── proc_out ─────┤
+       │  ip_cmp, iv_cmp ──> ducat_ready ─────────────── ready_out ────┤
+       │                                                               v
+       │            isolation cells (kit lpflow_inputiso0p, on VDD)
+       │                                                               v
+       └── sleep, tring_en, pring_en <── ducat_seq (SystemVerilog, on VDD) <── clk, rst_n, en, window
+                                              └──> tcode, pcode, ready, error
 ```
 
 ## Results
