@@ -23,10 +23,11 @@ let sum_guess = 0
 let ptat_guess = 0
 let ptat_periods = 0
 let tstop = 0
-* Each step is judged against its neighbours, so the integration error that
-* all steps share cancels, and the step-to-step noise of a period averages
-* out over 300 of them. reltol 3e-4 is enough for that.
-option reltol=3e-4 trtol=1
+* At reltol 3e-4 the shared time steps of the two rings pulled them toward
+* lock in the simulation: at tt, 17 C f_P/f_S read 1.00011 where the rings
+* run apart read 1.00090. At 1e-4 the two rings together read 1.00089, so
+* the run uses the trim bench's tolerance.
+option reltol=1e-4 trtol=1
 
 * A short run gives both periods, so that the long one is sized to 300 sum
 * periods rather than to a guess for the slowest corner.
