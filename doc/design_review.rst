@@ -23,8 +23,10 @@ and says where that row is still unmet.
      - serious
      - The core holds I_P within 0.3 % over the supply range by its own
        structure (self-cascoded long devices). True cascodes stay on the
-       output copies. The first cut reaches 2.05 %, and the rings add more,
-       so this finding is still open (see the pending list).
+       output copies. The first cut reached 2.05 %; the present core
+       holds I_P within about 0.4 % and I_P/(I_P + I_V) within about
+       0.15 %, and with both rings at one current near 20 C the code moves
+       by under 1.1 C over the supply at every locked and crossed corner.
      - supply_shift at every corner, with the I_P shift printed by the supply
        bench (ip_shift_pct)
    * - R2
@@ -115,9 +117,11 @@ and says where that row is still unmet.
        supply at each corner, and bends the code by at most 0.5 C over
        temperature.
      - supply_shift and residual at every corner, and the ring diagnostic
-       (``make ring-ratio``) recorded in the design failure notes. Both rows
-       are pending: the comparator ring that holds the bend is kept out of
-       the product by its simulation cost.
+       (``make ring-ratio``) recorded in the design failure notes.
+       supply_shift is met since both rings run at one current (R15);
+       residual is still missed at ss_cold (pending), and the comparator
+       ring that holds the bend is kept out of the product by its
+       simulation cost.
    * - R11
      - Trim bench at ss_cold and ff_hot, -40 C, and the supply bench. The
        core's nfet pair (effective W/L of 3.6) is not in weak inversion, its
@@ -183,13 +187,15 @@ and says where that row is still unmet.
        flattens the code there, and the trim and supply benches time only
        four periods.
      - serious
-     - Each ring keeps its own bias branch from its own cascoded copy. The
-       rings still pull each other's periods through VDDA at their beat by
-       up to 0.05 %, and at the crossing they pull toward lock (design
-       failure notes). A header of its own for each ring is the fix still
-       to be made.
-     - the locking run (``make lock``) in the design failure notes, which
-       misses the 0.03 % bound at tt and ss_cold (pending)
+     - Each ring keeps its own bias branch from its own cascoded copy and
+       now a header of its own, so the rings meet only through the supply
+       pin and the core. Their pull at the beat, up to 0.05 % of a period
+       on the shared header, sets the record length of the trim and supply
+       benches. The lock that the first locking run showed at the crossing
+       came from the simulator's shared time steps at reltol 3e-4, not from
+       the circuit (design failure notes).
+     - the locking run (``make lock``, reltol 1e-4) in the design failure
+       notes: +0.0013 % at tt and -0.0023 % at ss_cold against 0.03 %
    * - R17
      - Macro at ss_cold, 125 C. bias_ready only says that I_P has passed
        I_V/4; it rose 1.11 us after en while the drawn core reached 1 % of

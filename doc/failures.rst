@@ -626,9 +626,9 @@ The rings pull each other through VDDA at their beat
    mean current from VDDA that depends on their relative phase, so VDDA
    moves at the beat frequency, a few hundred kHz, which a capacitor of that
    size does not filter. This replaces the conclusion of the capacitor entry
-   above. The circuit has not been changed yet. The benches extend a record
-   where the pull shows, as the next entry says, and the locking run shows
-   the pull at the crossing (entry below).
+   above. The benches extend a record where the pull shows, as the next
+   entry says, and each temperature ring now has a header of its own
+   (entry below).
 
 Records that grow where the beat shows
    The trim and supply benches stop the transient once four periods of each
@@ -646,9 +646,14 @@ Convergence of the five-point bench
    period counts doubled, R2 of 29 units, commit a5c9eb4, on 2026-12-21)
    moves the codes by at most 0.015 % at tt and 0.017 % at ss_cold, inside
    the 0.05 % budget, and the residual by 0.04 C (tt) and 0.11 C
-   (ss_cold). The refined runs' halves differ by at most 0.021 %. The run
-   was not repeated at R2 of 34 units, which changes the currents and not
-   the benches' numerics.
+   (ss_cold). The refined runs' halves differ by at most 0.021 %. On the
+   present bench and circuit (``make convergence`` on commit 8e0d6db, on
+   2026-12-21: four to sixteen periods at reltol 1e-4 against eight to
+   thirty-two at 5e-5, settling doubled, the 1.86-unit copy and a header
+   for each ring) the codes move by at most 0.028 % at tt (-40 C) and
+   0.029 % at ss_cold (-40 C), and the residual from 0.420 to 0.510 C at
+   tt and from 3.402 to 3.375 C at ss_cold. The refined runs' halves
+   differ by at most 0.009 %.
 
 Five temperature points against nine
    The trim bench at nine temperatures (``make trim-nine``, R2 of 29 units,
@@ -658,25 +663,49 @@ Five temperature points against nine
    trim line there. At R2 of 34 units and on the 1.86-unit copy
    (``make trim-nine`` on commit 7184240, on 2026-12-21, with the present
    bench) the nine points again give the worst residual of their own five,
-   0.531 C at tt (set at 125 C) and 3.472 C at ss_cold (set at -40 C).
+   0.531 C at tt (set at 125 C) and 3.472 C at ss_cold (set at -40 C). With
+   a header for each ring (``make trim-nine`` on commit 8e0d6db, on
+   2026-12-21) they do so once more, 0.421 C at tt and 3.414 C at
+   ss_cold.
 
 
-Rings pull toward lock at their crossing
+The pull toward lock at the crossing came from the simulator
    ``make lock`` on the 1.86-unit copy (commit 7184240, on 2026-12-21, 300
    sum-ring periods a step at reltol 3e-4, steps at 16, 17 and 18 C at tt
-   and at 19, 20 and 21 C at ss_cold) puts f_P = f_S at 16.9 C at tt and
-   19.3 C at ss_cold. The middle step lies 0.079 % (tt) and 0.046 %
-   (ss_cold) under the line through its neighbours, against the plan's
-   0.03 %. At tt, 17 C the two rings ran within 0.012 % of one frequency
-   where the line says 0.09 %, so they pull into lock, or close to it, over
-   a few tenths of a degree around the crossing, and the code can stick
-   there. The halves of a 300-period record differ by up to 0.065 % at the
-   crossing. The pull goes through VDDA (entry above). Five steps a corner
-   were planned, and the outer two of each were stopped to leave the
-   machine to the whole run. The earlier steps at the crossing of R2 of 29
-   units and of two units of the copy were stopped unfinished when the
-   circuit changed. Not fixed yet: a header of its own for each ring is the
-   next step.
+   and at 19, 20 and 21 C at ss_cold) put the middle step 0.079 % (tt) and
+   0.046 % (ss_cold) under the line through its neighbours, against the
+   plan's 0.03 %: at tt, 17 C the rings ran within 0.011 % of one
+   frequency where the line says 0.09 %. With a header for each ring (next
+   entry; commit c1cba60) the same run still read -0.089 % at tt and
+   -0.029 % at ss_cold. Scratch runs of the tt, 17 C step (the run's own
+   netlist, 300 sum periods, on 2026-12-21) found the cause: f_P/f_S read
+   1.00011 with both rings in the circuit, 1.00011 with an ideal supply,
+   1.00010 with each ring in its own copy of the whole macro inside one
+   transient (no circuit path between them at all), and 1.00090 with each
+   copy in a run of its own. At reltol 1e-4 with both rings in the circuit
+   it read 1.00089. So at 3e-4 the two rings' shared time steps pulled them
+   together, and the circuit does not. ``make lock`` now runs at reltol
+   1e-4, the trim and supply benches' tolerance, and on commit 8ce37e5
+   (on 2026-12-21) puts f_P = f_S at 16.69 C at tt and 19.42 C at ss_cold,
+   with the middle step +0.0013 % (tt) and -0.0023 % (ss_cold) from the
+   line through its neighbours, within the 0.03 % bound. Five steps a
+   corner were planned; three a corner were run, to leave the machine to
+   the whole run.
+
+A header of its own for each temperature ring
+   Each temperature ring now runs from a ducat_header of its own (VDDA_P
+   and VDDA_S), and the core, the process ring and the comparator keep the
+   first, so the rings meet only through the supply pin and the core's
+   copies. The same cell is used three times; each ring draws a few uA
+   through a header sized for 50 uA, and the two extra headers add a few nA
+   of sleep leakage. In signoff sim runs of the trim bench (commit c1cba60,
+   on 2026-12-21) every point at ss_cold and ff_hot kept its halves within
+   0.04 % over four periods, where the shared header had needed eight at
+   ss_cold, -40 C; at tt only the 25 C point, 8 C from the crossing, needed
+   eight. The residual read 0.42 / 3.40 / 1.66 C at tt / ss_cold / ff_hot
+   (0.52 / 3.48 / 1.73 C on the shared header) and the supply shift 0.86 C
+   at tt (0.81 C). A trim run took 3.5 minutes at tt and 5.5 minutes at
+   ss_cold with eight simulations on the eight cores.
 
 Supply shift read higher on the four-period bench
    The supply bench gave 0.65 / 0.66 / 0.67 C at tt / ss_cold / ff_hot with

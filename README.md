@@ -143,7 +143,7 @@ Longer records are make targets of their own, kept out of CI:
 | `make extract` | the drawn core's match and extracted netlist, for reading |
 | `make convergence` | the trim bench at tt and ss_cold with tolerance and step halved and settling and period counts doubled, against the normal settings |
 | `make trim-nine` | the trim bench at nine temperatures at tt and ss_cold, against the five that CI runs |
-| `make lock` | both rings of the macro over 300 sum-ring periods at 1 C steps across their crossing (`LOCK_TT_TEMPS`, `LOCK_SS_COLD_TEMPS`), at tt and ss_cold, more than an hour of one core a step |
+| `make lock` | both rings of the macro over 300 sum-ring periods at 1 C steps across their crossing (`LOCK_TT_TEMPS`, `LOCK_SS_COLD_TEMPS`), at tt and ss_cold, at reltol 1e-4, about 35 minutes of one core a step with six at once |
 | `make ring-ratio` | the ring ratio error with ideal bias currents over supply and temperature at the three corners (about 15 minutes a corner) |
 | `make core-ratio` | the core's currents, their ratio over supply and the curvature left with ideal rings |
 | `make crossed` | each block's shortest bench at the crossed corners, and the supply bench at each process and R and C of them |
