@@ -19,7 +19,7 @@ at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
 Unless said otherwise, every figure below comes from the whole sign-off run
-of commit facfc2a (``.ci/run`` on a clean clone, 2026-12-21), on the
+of commit 6908f65 (``.ci/run`` on a clean clone, 2026-12-21), on the
 schematics with the drawn core extracted (capacitance only). Figures marked
 *model* come from the real-number model at the same corners, and figures
 marked *estimate* from a .noise analysis, as said where they appear. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
@@ -131,11 +131,11 @@ bias-ready is the specification's wake row:
      - ff_hot
    * - -40 C
      - 1.19
-     - 2.93
+     - 2.98
      - 0.74
    * - 125 C
-     - 0.77
-     - 1.20
+     - 0.76
+     - 1.19
      - 0.54
 
 Each figure is the worst of three wakes of a burst (from zero state, after
@@ -165,34 +165,35 @@ transistors, not a counted window. The residual row adds a counting error of
      - ss_cold
      - ff_hot
    * - Code at 25 C, W = 12
-     - 4457.6
-     - 4419.6
-     - 4504.6
+     - 4197.1
+     - 4160.6
+     - 4231.9
    * - Slope (codes per C)
-     - 13.18
-     - 12.31
-     - 14.10
+     - 12.17
+     - 11.50
+     - 12.96
    * - Residual after trim, counting included (C, limit 2.5)
-     - 0.89
-     - 3.01
-     - 1.84
+     - 0.42
+     - 3.40
+     - 1.66
    * - Code shift over 1.62 to 1.98 V at 27 C (C, limit 1.5)
-     - 1.67
-     - 1.82
-     - 1.44
+     - 0.86
+     - 0.90
+     - 0.94
 
 Over 30 mismatch samples at tt the residual after trim is at most
-2.02 C. Untrimmed, the samples lie 2.4 to 49.0 C from the typical
+1.45 C. Untrimmed, the samples lie 1.7 to 28.6 C from the typical
 transfer line, so every part must be trimmed.
 
-The residual and the supply shift at ss_cold miss the specification. For
-the residual, the code at -40 C lies 2.7 C under the trim line, while at tt
-and ff_hot it lies 0.6 and 1.6 C over it, because the part of the rings'
-delay that does not scale with their current bends the code differently at
-each corner where the two ring currents part. The supply shift read 0.65 to
-0.67 C at every corner on an eight-period record at reltol 1e-4 and R2 of
-29 units, and the four-period record of this run reads more (see the design
-failure notes).
+The residual at ss_cold misses the specification: the code at -40 C lies
+3.09 C under the trim line there, while at tt and ff_hot it lies 0.09 and
+1.38 C over it, because the part of the rings' delay that does not scale
+with their current bends the code differently at each corner where the two
+ring currents part (at -40 C the PTAT ring runs about 18 % below the sum
+ring's current). The code moves by 0.86 to 0.94 C over the supply at the
+three corners, within the 1.5 C limit, because both rings run at one
+current near 20 C and the core holds I_P/(I_P + I_V) within 0.11 to
+0.14 % over the supply.
 
 .. image:: datasheet_supply.png
    :alt: Code shift against supply at 27 C at the three corners
@@ -200,7 +201,7 @@ failure notes).
 Resolution
 ~~~~~~~~~~
 
-One count at W = 12 is 1/13.2 C, about 0.08 C. The rings' period
+One count at W = 12 is 1/12.2 C, about 0.08 C. The rings' period
 jitter adds to this. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the jitter is an *estimate* from a .noise
 analysis of the core and each ring's bias chain, weighted by the window's
@@ -230,31 +231,31 @@ that of the analog side at 1.8 V. The sequencer's own energy is not included.
      - Analog energy (nJ)
    * - 4
      - 18.3
-     - 1.12
+     - 1.11
    * - 5
      - 21.8
-     - 1.26
+     - 1.25
    * - 6
      - 28.7
-     - 1.54
+     - 1.52
    * - 7
-     - 42.5
-     - 2.11
+     - 42.6
+     - 2.08
    * - 8
-     - 70.2
-     - 3.24
+     - 70.4
+     - 3.19
    * - 9
-     - 125.6
-     - 5.50
+     - 125.9
+     - 5.40
    * - 10
-     - 236.3
-     - 10.02
+     - 236.8
+     - 9.84
    * - 11
-     - 457.7
-     - 19.06
+     - 458.8
+     - 18.71
    * - 12
-     - 900.6
-     - 37.14
+     - 902.8
+     - 36.45
 
 Currents
 --------
@@ -267,18 +268,18 @@ Currents
      - Value
      - Limit
    * - Temperature phase (core, both rings, comparator), tt
-     - 22.7 uA
+     - 22.2 uA
      -
    * - Process phase (core, process ring), tt
-     - 46.7 uA
+     - 46.4 uA
      - 100 uA
    * - Asleep, ff, 1.98 V, 125 C
-     - 0.0071 uA
+     - 0.012 uA
      - 1 uA
 
-A conversion at W = 12 takes about 901 us and 37.1 nJ from the analog
+A conversion at W = 12 takes about 903 us and 36.5 nJ from the analog
 side, so a part read once a second at W = 12 draws on average about
-21 nA from the analog side, plus its sleep current.
+20 nA from the analog side, plus its sleep current.
 
 Trim procedure
 --------------
@@ -290,9 +291,9 @@ and converts a reading D by
 
     T = T1 + (T2 - T1) (D - D1) / (D2 - D1)
 
-For example, a typical part (tt, 1.8 V) gives D1 = 4458 and D2 = 5512 in
-the trim run, so its slope is 13.18 codes per C. A later reading of
-D = 4987 then means T = 25 + 80 (4987 - 4458) / (5512 - 4458) = 65.2 C,
+For example, a typical part (tt, 1.8 V) gives D1 = 4197 and D2 = 5171 in
+the trim run, so its slope is 12.17 codes per C. A later reading of
+D = 4685 then means T = 25 + 80 (4685 - 4197) / (5171 - 4197) = 65.1 C,
 where the trim run's own point was 65 C. Averaging four conversions at each
 trim temperature lowers the noise of the stored codes. Trim at the supply
 that the part will run at, because the code moves with the supply (see
@@ -318,7 +319,7 @@ Real-number model
 A real-number SystemVerilog model (model/ducat_model.sv) follows the core's
 equations and the rings' frequency against current and supply, with its
 parameters taken from block runs at the same corner. At window 12 and 27 C
-its code agrees with the transistors within 0.003 / 0.16 / 0.06 C at tt /
+its code agrees with the transistors within 0.055 / 0.057 / 0.113 C at tt /
 ss_cold / ff_hot (limit 1 C, model bench in the same run). The
 sequencer's self-checking testbench runs on it with the slowest and fastest
 ring frequencies of the corners, and passes every check (logic bench).

@@ -218,8 +218,9 @@ and says where that row is still unmet.
        timed, and resumed for eight, then sixteen periods while the halves
        of either ring differ by more than 0.05 %. Past that the bench ends
        with an error. The benches run at reltol 1e-4, because at 3e-4 the
-       step placement alone moved single periods by up to 0.07 %. The CI
-       budget is open.
+       step placement alone moved single periods by up to 0.07 %. The
+       whole run of 6908f65 took 32 minutes on 8 cores and 219 run-minutes,
+       so the 140-run-minute budget is still open (pending).
      - the benches themselves, the convergence run and the nine-point
        comparison in the design failure notes, the wall time and
        run-minutes that .ci/run prints, and the pending list (CI time)

@@ -707,6 +707,19 @@ A header of its own for each temperature ring
    at tt (0.81 C). A trim run took 3.5 minutes at tt and 5.5 minutes at
    ss_cold with eight simulations on the eight cores.
 
+CI budget still missed on the separate headers
+   The clean-clone run of commit 6908f65 (on 2026-12-21, 8 cores) took 32
+   minutes and 219.1 run-minutes, against 30 minutes and 140 run-minutes.
+   With a header for each ring most records end at four periods (146 of
+   186 records of the trim and supply runs; the rest at eight), and a trim
+   run takes about 4.2 run-minutes, so the 33 trim runs took 137.6 and the
+   30 mismatch samples alone about 125. The supply runs took 25.2, the
+   macro runs 23.6 and the wake runs 10.4. A trim run cheaper by about
+   half, or fewer simulated devices in the rigs, is what the budget still
+   needs. The same run's planted fault on the sum ring's wiring did not
+   apply, because its patch still named the shared header's netlist lines;
+   the patch now names the new ones.
+
 Supply shift read higher on the four-period bench
    The supply bench gave 0.65 / 0.66 / 0.67 C at tt / ss_cold / ff_hot with
    eight periods of each ring at reltol 1e-4 and R2 of 29 units (signoff

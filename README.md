@@ -50,73 +50,74 @@ to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-facfc2a on 2026-12-21 (8 cores), read from its run folders after 76 minutes,
-when every row's runs had finished except the macro bench at ff_hot, and
-before the planted faults had run. That run's pending list still lacked the
-supply_shift row, which its supply bench misses, so it was bound to end
-SIGNOFF FAIL, and the next commit puts the row back in the list. The
-transistor rows are on the schematics with the drawn core extracted
-(capacitance only), model_agreement compares the real-number model with
-those transistors, and the logic and flow rows come from Icarus and the
-OpenROAD flow. The drawn core's own configuration passed in the same run
-(SIGNOFF PASS: DRC, LVS, core_startup and the layout fault).
+6908f65 on 2026-12-21 (8 cores). It took 32 minutes (1914 s) and 219.1
+run-minutes by the start and end times of its run folders, 137.6 of them
+in the 33 trim runs, against an aim of 30 minutes and a budget of 140
+run-minutes. It ended SIGNOFF FAIL only because the planted fault on the
+sum ring's wiring no longer applied to the netlist, which had gained the
+rings' own headers; every row was either met or on the pending list. The
+next commit names the new lines in that patch. The transistor rows are on the
+schematics with the drawn core extracted (capacitance only),
+model_agreement compares the real-number model with those transistors,
+and the logic and flow rows come from Icarus and the OpenROAD flow. The
+drawn core's own configuration passed in the same run (SIGNOFF PASS: DRC,
+LVS, core_startup and the layout fault).
 
 | Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status | From |
 |---|---|---|---|---|---|
-| residual | at most 2.5 C | 0.89 / 3.01 / 1.84 C | ss_cold, -40 C | missed, pending | schematic, core extracted |
-| residual_mismatch (30 samples) | at most 2.5 C | 0.44 to 2.02 C | tt, sample 5 | met | schematic, core extracted |
-| untrimmed_spread (stretch) | reported | 2.4 to 49.0 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
-| supply_shift | at most 1.5 C | 1.67 / 1.82 / 1.44 C | ss_cold, 27 C | missed at tt and ss_cold, pending | schematic, core extracted |
-| wake | at most 4 us | 1.19 / 2.93 / 0.74 us at -40 C, 0.77 / 1.20 / 0.54 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
+| residual | at most 2.5 C | 0.42 / 3.40 / 1.66 C | ss_cold, -40 C | missed at ss_cold, pending | schematic, core extracted |
+| residual_mismatch (30 samples) | at most 2.5 C | 0.37 to 1.45 C | tt, sample 26 | met | schematic, core extracted |
+| untrimmed_spread (stretch) | reported | 1.7 to 28.6 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
+| residual_stretch (stretch) | at most 1.5 C | as residual | ss_cold, -40 C | missed at ss_cold and ff_hot | schematic, core extracted |
+| supply_shift | at most 1.5 C | 0.86 / 0.90 / 0.94 C | ff_hot, 27 C | met | schematic, core extracted |
+| wake | at most 4 us | 1.19 / 2.98 / 0.74 us at -40 C, 0.76 / 1.19 / 0.54 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
 | wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C | schematic, core extracted |
-| startup | at most 4 us | 1.27 / 2.93 / 1.03 us at -40 C, 1.31 / 1.58 / 1.52 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
-| core_startup (drawn core alone) | at most 4 us | 3.61 us worst | ss_cold, 125 C | met | extracted |
-| sleep_current | at most 1 uA | 0.0071 uA (ff_hot only) | ff_hot | met | schematic, core extracted |
-| active_current | at most 100 uA | 46.7 uA (tt only) | tt | met | schematic, core extracted |
-| process_order | at least 10 % | 20.1 % (tt only) | tt | met | schematic |
+| startup | at most 4 us | 1.27 / 2.95 / 1.02 us at -40 C, 1.30 / 1.57 / 1.51 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
+| core_startup (drawn core alone) | at most 4 us | 3.60 us worst | ss_cold, 125 C | met | extracted |
+| sleep_current | at most 1 uA | 0.012 uA (ff_hot only) | ff_hot | met | schematic, core extracted |
+| active_current | at most 100 uA | 46.4 uA (tt only; 22.2 uA in the temperature phase) | tt | met | schematic, core extracted |
+| process_order | at least 10 % | 20.1 % (tt only; pcode 214 / 268 / 322 for the ss / tt / ff sections) | tt | met | schematic |
 | process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met | schematic |
-| function_tt, function | done = 1 | 1 / 1 / 0 (tcode 70 / 56 / 92, pcode 265 / 140 / 426) | ff_hot | met at tt and ss_cold, missed at ff_hot (f_P/f_S 1.444 against the bench's band of 0.6 to 1.4), pending | schematic, core extracted |
-| model_agreement (model against transistors) | at most 1 C | 0.003 / 0.16 / 0.06 C (model code 4486 / 4444 / 4532) | ss_cold, 27 C | met | model against schematic, core extracted |
+| function_tt, function | done = 1 | 1 / 1 / 1 (tcode 66 / 53 / 86, pcode 265 / 140 / 426, f_P/f_S 1.031 / 0.824 / 1.350) | | met | schematic, core extracted |
+| model_agreement (model against transistors) | at most 1 C | 0.055 / 0.057 / 0.113 C (model code 4221 / 4184 / 4257) | ff_hot, 27 C | met | model against schematic, core extracted |
 | logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met | model and RTL (Icarus) |
-| logic_reset (Icarus) | 0 unknown outputs | 0 of 144 reset cases | | met | RTL (Icarus) |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | met | RTL (Icarus) |
 | flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met | routed netlist |
 | flow_hold_slack | at least 0 ns | 0.20 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met | routed netlist |
 | flow_violations | 0 | 0 (routing DRC and antenna) | | met | routed layout |
 
-The planted faults had not run when these figures were read. In the
-runs of the sequencer and model branch on 2026-12-20 (R2 of 29 units), the
-sum ring wired to the PTAT copy moved error_c to 6.80 C at tt and the
-bias-ready time-out counted on the sum ring gave 2 failed checks in the
-dead-core case.
+In the same run the bias-ready time-out counted on the sum ring gave 2
+failed checks of the logic bench, and the start-up that never turns on left
+three of the six startup runs without a settling time, so both planted
+faults were caught. The sum-ring miswiring fault did not run there (see
+above); with its patch renewed, a `signoff run --only faults` of the next
+commit's tree (2026-12-21, stopped after the fault runs) moved
+model_agreement to 7.6 to 12.3 C, so it is caught too.
 
 The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
-0.11 / 0.13 / 0.10 % over 1.62 to 1.98 V and I_P alone 0.38 / 0.42 / 0.34 %. With both
-rings at one current near 20 C the supply shift fell from 8 to 9 C to
-0.65 / 0.66 / 0.67 C on the eight-period bench at R2 of 29 units (signoff
-sim runs of commit a5c9eb4), but the four-period bench of this run reads
-1.67 / 1.82 / 1.44 C, over the limit at tt and ss_cold. The residual is still missed at ss_cold, because the rings bend the
-code at -40 C by different amounts at the three corners, and R2 moves every
-corner alike (see the design failure notes).
+0.12 / 0.14 / 0.11 % over 1.62 to 1.98 V and I_P alone 0.38 / 0.44 /
+0.35 %. The residual is missed at ss_cold, because the rings bend the code
+at -40 C by different amounts at the three corners (3.09 C under the trim
+line at ss_cold, 0.09 and 1.38 C over it at tt and ff_hot), and R2 moves
+every corner alike (see the design failure notes).
 
 The trim and supply benches take each code from the mean ring periods
-rather than counting a full window, and they add 3.6 counts of counting
-error to the residual. Each point times four periods of each ring after
-0.45 us of settling (0.45 us times 1 + T/125 C above 0 C), at reltol 3e-4
-and trtol 1, and prints how far the two halves of each record differ. The
-rings pull each other's periods at their beat, so those halves differ by up
-to 0.23 % against the 0.05 % that the plan allows, and the codes by up to
-about 0.05 % from an eight-period record. Longer records took a whole run
-past the 120 minutes that CI allows (see the design failure notes). The full
-window is counted by the model, which agrees with these codes within
-model_agreement.
+rather than counting a full window, and the residual rows add 3.6 counts
+of counting error. Each point's run at reltol 1e-4 and trtol 1 is stopped
+once four periods of each ring are timed after settling (0.3 us below 0 C,
+rising to 0.7 us at 125 C), and resumed for eight, then sixteen periods
+while the two halves of either ring's record differ by more than 0.05 %;
+past that the bench ends with an error. In this run no record needed more
+than eight periods, and the halves differed by at most 0.050 %. The
+convergence run (tolerance and step halved, settling and period counts
+doubled) moves the codes by at most 0.029 %, and the locking run finds no
+pull of one ring on the other beyond 0.003 % at their crossing (design
+failure notes). The full window is counted by the model, which agrees with
+these codes within model_agreement.
 
-By its run folders that run had used 533 run-minutes when it was read, 357
-of them in the 33 trim runs, against a budget of 140 run-minutes and an
-aim of 30 minutes on 8 cores, and it had run for 76 minutes. Two locking
-runs shared the machine at the lowest priority. What is not met, and why,
-is in the pending list that CI prints and in the design failure notes under
-`doc/`. The crossed corners are in `doc/crossed_corners.rst`, and the
-datasheet is `doc/datasheet.rst`.
+What is not met, and why, is in the pending list that CI prints and in the
+design failure notes under `doc/`. The crossed corners are in
+`doc/crossed_corners.rst`, and the datasheet is `doc/datasheet.rst`.
 
 ## Setting up
 
