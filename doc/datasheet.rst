@@ -19,7 +19,8 @@ at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
 Unless said otherwise, every figure below comes from the whole sign-off run
-of commit 6908f65 (``.ci/run`` on a clean clone, 2026-12-21), on the
+of commit bb1aac0 (``.ci/run`` on a clean clone, 2026-12-21; the run of
+6908f65 gave the same figures), on the
 schematics with the drawn core extracted (capacitance only). Figures marked
 *model* come from the real-number model at the same corners, and figures
 marked *estimate* from a .noise analysis, as said where they appear. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R

@@ -219,8 +219,9 @@ and says where that row is still unmet.
        of either ring differ by more than 0.05 %. Past that the bench ends
        with an error. The benches run at reltol 1e-4, because at 3e-4 the
        step placement alone moved single periods by up to 0.07 %. The
-       whole run of 6908f65 took 32 minutes on 8 cores and 219 run-minutes,
-       so the 140-run-minute budget is still open (pending).
+       whole runs of 6908f65 and bb1aac0 took 32 and 34 minutes on 8 cores
+       and 219 and 207 run-minutes, so the 140-run-minute budget is still
+       open (pending).
      - the benches themselves, the convergence run and the nine-point
        comparison in the design failure notes, the wall time and
        run-minutes that .ci/run prints, and the pending list (CI time)

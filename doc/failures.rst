@@ -714,7 +714,9 @@ CI budget still missed on the separate headers
    186 records of the trim and supply runs; the rest at eight), and a trim
    run takes about 4.2 run-minutes, so the 33 trim runs took 137.6 and the
    30 mismatch samples alone about 125. The supply runs took 25.2, the
-   macro runs 23.6 and the wake runs 10.4. A trim run cheaper by about
+   macro runs 23.6 and the wake runs 10.4. The run of the next commit,
+   bb1aac0, with the same figures for every row, took 34 minutes and 206.6
+   run-minutes, 122.0 of them in the trim runs. A trim run cheaper by about
    half, or fewer simulated devices in the rigs, is what the budget still
    needs. The same run's planted fault on the sum ring's wiring did not
    apply, because its patch still named the shared header's netlist lines;

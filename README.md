@@ -50,13 +50,13 @@ to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-6908f65 on 2026-12-21 (8 cores). It took 32 minutes (1914 s) and 219.1
-run-minutes by the start and end times of its run folders, 137.6 of them
+bb1aac0 on 2026-12-21 (8 cores). It took 34 minutes (2040 s) and 206.6
+run-minutes by the start and end times of its run folders, 122.0 of them
 in the 33 trim runs, against an aim of 30 minutes and a budget of 140
-run-minutes. It ended SIGNOFF FAIL only because the planted fault on the
-sum ring's wiring no longer applied to the netlist, which had gained the
-rings' own headers; every row was either met or on the pending list. The
-next commit names the new lines in that patch. The transistor rows are on the
+run-minutes. It ended SIGNOFF OPEN: the one row it misses, residual at
+ss_cold, is on the pending list. The run of the commit before it,
+6908f65, gave the same figure for every row (32 minutes, 219.1
+run-minutes). The transistor rows are on the
 schematics with the drawn core extracted (capacitance only),
 model_agreement compares the real-number model with those transistors,
 and the logic and flow rows come from Icarus and the OpenROAD flow. The
@@ -86,13 +86,11 @@ LVS, core_startup and the layout fault).
 | flow_hold_slack | at least 0 ns | 0.20 ns (ff, -40 C, 1.95 V, 5 % derate) | fast | met | routed netlist |
 | flow_violations | 0 | 0 (routing DRC and antenna) | | met | routed layout |
 
-In the same run the bias-ready time-out counted on the sum ring gave 2
-failed checks of the logic bench, and the start-up that never turns on left
-three of the six startup runs without a settling time, so both planted
-faults were caught. The sum-ring miswiring fault did not run there (see
-above); with its patch renewed, a `signoff run --only faults` of the next
-commit's tree (2026-12-21, stopped after the fault runs) moved
-model_agreement to 7.6 to 12.3 C, so it is caught too.
+In the same run all three planted faults were caught: the sum ring wired to
+the PTAT copy moved model_agreement to 7.6 to 12.3 C, the bias-ready
+time-out counted on the sum ring gave 2 failed checks of the logic bench,
+and the start-up that never turns on left three of the six startup runs
+without a settling time.
 
 The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
 0.12 / 0.14 / 0.11 % over 1.62 to 1.98 V and I_P alone 0.38 / 0.44 /
