@@ -12,7 +12,7 @@ VVP := build/rtl/ducat_seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all main netlists rtl layout layout-picture extract unit signoff test run-minutes trim-nominal trim-nine convergence lock ring-ratio core-ratio noise crossed plots flow clean
+.PHONY: all main netlists rtl layout layout-picture extract unit signoff test run-minutes trim-nominal logic-corners trim-nine convergence lock ring-ratio core-ratio noise crossed plots flow clean
 
 all: main
 
@@ -85,6 +85,12 @@ run-minutes:
 trim-nominal: netlists layout
 	signoff sim signoff/ducat.toml trim --corner tt --samples 0 --out build/nominal || true
 	tclsh benches/trim_nominal.tcl build/nominal/spec/trim/tt/run.log
+
+# the logic bench's slowest and fastest model parameter sets, from the model
+# bench at ss_cold and ff_hot
+logic-corners: netlists layout
+	signoff sim signoff/ducat.toml model --corner ss_cold,ff_hot -j $(JOBS) --out build/logic_corners || echo "a row was missed or a run failed; the sets below need both runs"
+	tclsh benches/logic_corners.tcl build/logic_corners/spec/model/ss_cold_temp_27/model_params.svh build/logic_corners/spec/model/ff_hot_temp_27/model_params.svh
 
 # Records kept outside CI. Each writes its own folder under build/.
 

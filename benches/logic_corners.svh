@@ -1,14 +1,12 @@
 // Model parameter sets for the logic bench's slowest and fastest rings
 //
-// Copied from model_params.svh, which the model bench wrote in its run folders
-// at ss_cold and at ff_hot (signoff sim of the model bench on 2026-12-21, on
-// the analog circuits of commit c1cba60, PTAT ring on 1.86 units of the I_P
-// copy, R2 of 34 units and a header for each temperature ring), with
-// TEMP_C moved to the end of the range where the rings run slowest (-40 C) or
-// fastest (125 C). They are stimulus for the sequencer's bench only. The model
-// bench never reads them and fits its own parameters from block runs on every
-// run, so these sets are copied again from that bench whenever the rings or
-// the core change.
+// Written by 'make logic-corners' from model_params.svh, which the model bench
+// wrote in its run folders at ss_cold and at ff_hot, with TEMP_C moved to the
+// end of the range where the rings run slowest (-40 C) or fastest (125 C).
+// They are stimulus for the sequencer's bench only. The model bench never
+// reads them and fits its own parameters from block runs on every run, so
+// they are written again whenever the rings or the core change. Last written
+// on 2026-12-21.
 
 // slowest rings: ss_cold, -40 C
 `define DUCAT_SLOW_VDD 1.62

@@ -8,9 +8,9 @@ Ducat supply bench: code and core currents over 1.62 to 1.98 V at 27 C
 .param asleep=0 t_wake=1n t_sleep=1 t_tring_on=50n t_tring_off=2 t_pring_on=1 t_pring_off=2
 .include analog_rig.sp
 
-* A second set of headers and core on the same supply, loaded by stopped rings and a
-* comparator, give the core's own currents through ammeters without probing
-* inside the macro. Its PTAT-ring output carries 1.86 I_P and its sum-ring
+* A second set of headers and core on the same supply, loaded by stopped
+* rings and a comparator, give the core's own currents through ammeters
+* without probing inside the macro. Its PTAT-ring output carries 1.86 I_P and its sum-ring
 * output I_P + I_V.
 Xheader_probe VDD vdda_probe 0 sleep ducat_header
 Xheader_probe_p VDD vdda_probe_p 0 sleep ducat_header

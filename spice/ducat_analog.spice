@@ -4,9 +4,8 @@
 
 * switched supplies: one header for the core, the process ring and the
 * comparator, and one for each temperature ring. On one shared header the
-* rings pulled each other's periods through VDDA at their beat and toward
-* lock at their crossing; on headers of their own they meet only through
-* the supply pin.
+* rings pulled each other's periods through VDDA at their beat; on headers
+* of their own they meet only through the supply pin and the core.
 Xheader VDD VDDA VSS sleep ducat_header
 Xheader_ptat VDD VDDA_P VSS sleep ducat_header
 Xheader_sum VDD VDDA_S VSS sleep ducat_header

@@ -140,6 +140,7 @@ Longer records are make targets of their own, kept out of CI:
 | `make layout` | draws the core into `build/layout/` (Magic, about two seconds) |
 | `make layout-picture` | renders `doc/ducat_core_layout.png` with KLayout |
 | `make extract` | the drawn core's match and extracted netlist, for reading |
+| `make logic-corners` | the logic bench's slowest and fastest model parameter sets (`benches/logic_corners.svh`) from the model bench at ss_cold and ff_hot |
 | `make convergence` | the trim bench at tt and ss_cold with tolerance and step halved and settling and period counts doubled, against the normal settings |
 | `make trim-nine` | the trim bench at nine temperatures at tt and ss_cold, against the five that CI runs |
 | `make lock` | both rings of the macro over 300 sum-ring periods at 1 C steps across their crossing (`LOCK_TT_TEMPS`, `LOCK_SS_COLD_TEMPS`), at tt and ss_cold, at reltol 1e-4, about 35 minutes of one core a step with six at once |
