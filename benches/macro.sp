@@ -4,8 +4,10 @@ Ducat macro bench: wake, one conversion at window 6, and back to sleep
 * in 0.6 to 1.4 and agrees between the two halves of the window within 0.2 %,
 * tcode is within 2 of 64 f_P/f_S, pcode is within 2 of 8 us times the
 * process-ring frequency, and the macro is asleep at the end.
-* The slow cold corner raises ready about 38 us into the run, which ends at 60 us.
+* The slow cold corner raises ready about 40 us into the run. The run stops
+* 1 us after ready rises, or at 60 us.
 .param t_en_rise=3u w0=0 w1=1 w2=1 w3=0
+.csparam vdd_half={vdd/2}
 .include macro_rig.sp
 Vclk clk_src 0 PULSE(0 {vdd} 20n 1n 1n 61.5n 125n)
 Ven en_src 0 PWL(0 0 {t_en_rise} 0 {t_en_rise+1n} {vdd})
@@ -15,7 +17,15 @@ set numdgt=10
 save vsup ready error xmacro.sleep xmacro.tring_en xmacro.pring_en xmacro.sum_clk xmacro.ptat_clk xmacro.proc_clk
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7 tcode8 tcode9 tcode10 tcode11 tcode12
 + pcode0 pcode1 pcode2 pcode3 pcode4 pcode5 pcode6 pcode7 pcode8 pcode9
+stop when v(ready) > $&vdd_half
 tran 2n 60u
+let t_stop = time[length(time) - 1]
+if t_stop lt 59u
+  let t_end = t_stop + 1u
+  delete all
+  stop when time > $&t_end
+  resume
+end
 let vhalf = 0.5 * v(vsup)[length(time) - 1]
 let last = length(time) - 1
 

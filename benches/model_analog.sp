@@ -17,14 +17,15 @@ option reltol=1e-4 trtol=1
 let step = 2n
 let settle = 0.5u
 let sum_periods = 4
-let ptat_periods = 2
+let ptat_periods = 4
 let sum_mid = sum_periods / 2 + 1
 let sum_last = sum_periods + 1
 let ptat_mid = ptat_periods / 2 + 1
 let ptat_last = ptat_periods + 1
 
-let period = 650n * 300 / (@TEMP@ + 273)
-let tstop = settle + 50n + (ptat_periods + 1) * period
+* The slowest ring period at 27 C is about 280 ns (slow corner, 1.62 V).
+let period = 300n * 300 / (@TEMP@ + 273)
+let tstop = settle + 50n + (ptat_periods + 1.2) * period
 let found = 0
 let attempt = 0
 let sum_ns = 0

@@ -27,9 +27,11 @@ set numdgt=10
 save sum_clk ptat_clk vsup i(Vip) i(Vis)
 
 * Two temperatures at the corner supply give the slope. The rest are
-* supplies at 27 C.
-compose point_temps values 25 105 27 27 27 27 27
-compose point_supplies values 0 0 1.62 1.71 1.8 1.89 1.98
+* supplies at 27 C, the ends and the middle of the range. The code rose
+* steadily with the supply at every corner in the whole runs that swept five
+* supplies, so the ends hold its peak-to-peak shift.
+compose point_temps values 25 105 27 27 27
+compose point_supplies values 0 0 1.62 1.8 1.98
 
 * settings, refined together for the convergence run
 let step = 2n / refine
@@ -61,11 +63,13 @@ while index lt length(point_temps)
   * code by up to 0.8 %.
   option reltol=$&tolerance trtol=1
 
-  * The ring bias settles within a period when cold, and with a time
-  * constant of about 130 ns at 125 C.
-  let settle = 0.3u * refine
+  * A ring's first periods after a stopped start run short. At tt the second
+  * was still 0.03 % short at -40 C and 0.07 % at 25 C, and a record begun
+  * there often split the bound between its halves and had to be doubled.
+  * The ring bias settles with a time constant of about 130 ns at 125 C.
+  let settle = 0.5u * refine
   if temp_c gt 0
-    let settle = (0.3u + 0.4u * temp_c / 125) * refine
+    let settle = (0.5u + 0.2u * temp_c / 125) * refine
   end
 
   * One period of each ring after settling sets the record's length.

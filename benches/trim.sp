@@ -1,11 +1,11 @@
-Ducat trim bench: mean ring periods at five temperatures
+Ducat trim bench: mean ring periods from -40 to 125 C
 
 * The analog side starts awake at its operating point with the rings stopped,
 * so the core and the ring bias are settled when the rings start at 50 ns.
 * Each code is 4096 times the ratio of the mean ring periods once settled.
 * Settling, period counts, step and tolerance scale together with refine,
 * which the convergence run raises to 2. points = 9 runs the nine-point
-* check of the temperature list. The supply bench runs the same loop,
+* check of the five-point list. The supply bench runs the same loop,
 * because ngspice's control language has no procedures and a sourced script
 * with its own loops upset its parser inside the loop of a deck.
 * KLU runs the two rings in about 60 % of the time that the default solver takes.
@@ -13,6 +13,7 @@ Ducat trim bench: mean ring periods at five temperatures
 .param refine=1 points=5
 .csparam refine={refine}
 .csparam points={points}
+.csparam mismatch={MC_MM_SWITCH}
 .param asleep=0 t_wake=1n t_sleep=1 t_tring_on=50n t_tring_off=2 t_pring_on=1 t_pring_off=2
 .include analog_rig.sp
 
@@ -21,10 +22,17 @@ set numdgt=10
 save sum_clk ptat_clk vsup
 
 * temperatures at the corner supply
+* A mismatch sample leaves out 65 C, which took a fifth of each run. In each
+* of the 30 samples of the last whole run with that point, the residual was
+* largest at -40 or 125 C, and at 65 C it stayed within 0.17 C.
 if points eq 9
   compose point_temps values (-40) (-20) 0 25 45 65 85 105 125
 else
-  compose point_temps values (-40) 25 65 105 125
+  if mismatch eq 1
+    compose point_temps values (-40) 25 105 125
+  else
+    compose point_temps values (-40) 25 65 105 125
+  end
 end
 if points ne 5 and points ne 9
   echo "Error: points must be 5 or 9, not $&points"
@@ -62,11 +70,13 @@ while index lt length(point_temps)
   * code by up to 0.8 %.
   option reltol=$&tolerance trtol=1
 
-  * The ring bias settles within a period when cold, and with a time
-  * constant of about 130 ns at 125 C.
-  let settle = 0.3u * refine
+  * A ring's first periods after a stopped start run short. At tt the second
+  * was still 0.03 % short at -40 C and 0.07 % at 25 C, and a record begun
+  * there often split the bound between its halves and had to be doubled.
+  * The ring bias settles with a time constant of about 130 ns at 125 C.
+  let settle = 0.5u * refine
   if temp_c gt 0
-    let settle = (0.3u + 0.4u * temp_c / 125) * refine
+    let settle = (0.5u + 0.2u * temp_c / 125) * refine
   end
 
   * One period of each ring after settling sets the record's length.

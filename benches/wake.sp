@@ -9,11 +9,13 @@ Ducat wake bench: enable to bias-ready on the whole macro, three wakes of a burs
 .include macro_rig.sp
 .option klu
 
-* The PMIC gates its clock during the long sleep, which also keeps that part
-* of the run cheap.
-Vclk clk_free 0 PULSE(0 {vdd} 20n 1n 1n 61.5n 125n)
-Vclk_on clk_on 0 PWL(0 {vdd} {t_fall2+2u} {vdd} {t_fall2+2u+1n} 0 {t_rise3-2u} 0 {t_rise3-2u+1n} {vdd})
-Xclk_gate clk_free clk_on 0 0 VDD VDD clk_src sky130_fd_sc_hd__and2_1
+* The PMIC stops its clock from 2 us after the second wake to 2 us before the
+* third. A pulse source puts time steps at its edges even where a gate
+* downstream blocks them, two thirds of the run's steps, so the clock is
+* two pulse trains in series and the first ends after a set count.
+.param clk_stop={t_fall2+2u} clk_restart={t_rise3-2u}
+Vclk_early clk_src clk_late PULSE(0 {vdd} 20n 1n 1n 61.5n 125n {floor((clk_stop-20n)/125n)})
+Vclk_late clk_late 0 PULSE(0 {vdd} {clk_restart} 1n 1n 61.5n 125n)
 
 Ven en_src 0 PWL(0 0 {t_en_rise} 0 {t_en_rise+1n} {vdd} {t_fall1} {vdd} {t_fall1+1n} 0
 + {t_rise2} 0 {t_rise2+1n} {vdd} {t_fall2} {vdd} {t_fall2+1n} 0

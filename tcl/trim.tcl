@@ -7,8 +7,10 @@ namespace eval trim {
     # counts of the 13-bit code at W = 12
     variable count_error 3.6
 
-    # the bench's temperature lists, and the nine-point check of the five
+    # the bench's temperature lists: five at a corner, four for a mismatch
+    # sample, and the nine-point check of the five
     variable five {-40 25 65 105 125}
+    variable sample {-40 25 105 125}
     variable nine {-40 -20 0 25 45 65 85 105 125}
 }
 
@@ -39,14 +41,15 @@ proc trim::points {records bits} {
 # A run must hold one of the bench's temperature lists, in order
 proc trim::check_temperatures {points} {
     variable five
+    variable sample
     variable nine
     set temperatures [lmap point $points {expr {double([lindex $point 0])}}]
-    foreach list [list $five $nine] {
+    foreach list [list $five $sample $nine] {
         if {$temperatures == [lmap t $list {expr {double($t)}}]} {
             return [llength $list]
         }
     }
-    error "the run holds the temperatures {$temperatures}, not {$five} or {$nine}"
+    error "the run holds the temperatures {$temperatures}, not {$five}, {$sample} or {$nine}"
 }
 
 # The points at the given temperatures
@@ -168,8 +171,8 @@ proc trim::supply {records bits} {
             lappend slope_points [list $temperature $value]
         }
     }
-    if {[llength $codes] < 5} {
-        error "the supply sweep has [llength $codes] points at 27 C, not five"
+    if {[llength $codes] < 3} {
+        error "the supply sweep has [llength $codes] points at 27 C, not three"
     }
     set slope [lindex [line $slope_points 25 105] 0]
     return [list [expr {[spread $codes] / $slope}] \

@@ -144,6 +144,14 @@ test trim-list-4 {the old nine-point list with 27 C is refused} -body {
     trim::check_temperatures [line_points {-40 -20 0 27 45 65 85 105 125}]
 } -returnCodes error -match glob -result {the run holds the temperatures*}
 
+test trim-list-5 {a mismatch sample's four-point list is accepted} -body {
+    trim::check_temperatures [line_points {-40 25 105 125}]
+} -result 4
+
+test trim-list-6 {four points without the cold end are refused} -body {
+    trim::check_temperatures [line_points {25 65 105 125}]
+} -returnCodes error -match glob -result {the run holds the temperatures*}
+
 # nine points against their own five
 proc bent {offsets} {
     set points [line_points {-40 -20 0 25 45 65 85 105 125}]
