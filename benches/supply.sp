@@ -27,9 +27,9 @@ set numdgt=10
 save sum_clk ptat_clk vsup i(Vip) i(Vis)
 
 * Two temperatures at the corner supply give the slope. The rest are
-* supplies at 27 C, the ends and the middle of the range. The code rose
-* steadily with the supply at every corner in the whole runs that swept five
-* supplies, so the ends hold its peak-to-peak shift.
+* supplies at 27 C, the ends and the middle of the range. In the last whole
+* run that swept five supplies the code rose steadily with the supply at
+* every corner, so the ends hold its peak-to-peak shift.
 compose point_temps values 25 105 27 27 27
 compose point_supplies values 0 0 1.62 1.8 1.98
 

@@ -10,9 +10,9 @@ Ducat wake bench: enable to bias-ready on the whole macro, three wakes of a burs
 .option klu
 
 * The PMIC stops its clock from 2 us after the second wake to 2 us before the
-* third. A pulse source puts time steps at its edges even where a gate
-* downstream blocks them, two thirds of the run's steps, so the clock is
-* two pulse trains in series and the first ends after a set count.
+* third. A pulse source places time steps at its edges even where a gate
+* downstream blocks them, and those made two thirds of the run's steps, so
+* the clock is two pulse trains in series, the first ending after a count.
 .param clk_stop={t_fall2+2u} clk_restart={t_rise3-2u}
 Vclk_early clk_src clk_late PULSE(0 {vdd} 20n 1n 1n 61.5n 125n {floor((clk_stop-20n)/125n)})
 Vclk_late clk_late 0 PULSE(0 {vdd} {clk_restart} 1n 1n 61.5n 125n)

@@ -19,8 +19,7 @@ at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
 Unless said otherwise, every figure below comes from the whole sign-off run
-of commit bb1aac0 (``.ci/run`` on a clean clone, 2026-12-21; the run of
-6908f65 gave the same figures), on the
+of commit 858b68d (``.ci/run`` on a clean clone, 2026-12-21), on the
 schematics with the drawn core extracted (capacitance only). Figures marked
 *model* come from the real-number model at the same corners, and figures
 marked *estimate* from a .noise analysis, as said where they appear. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
@@ -132,7 +131,7 @@ bias-ready is the specification's wake row:
      - ff_hot
    * - -40 C
      - 1.19
-     - 2.98
+     - 2.96
      - 0.74
    * - 125 C
      - 0.76
@@ -167,31 +166,32 @@ transistors, not a counted window. The residual row adds a counting error of
      - ff_hot
    * - Code at 25 C, W = 12
      - 4197.1
-     - 4160.6
-     - 4231.9
+     - 4161.1
+     - 4231.5
    * - Slope (codes per C)
-     - 12.17
+     - 12.18
      - 11.50
      - 12.96
    * - Residual after trim, counting included (C, limit 2.5)
-     - 0.42
+     - 0.52
      - 3.40
-     - 1.66
+     - 1.69
    * - Code shift over 1.62 to 1.98 V at 27 C (C, limit 1.5)
+     - 0.87
+     - 0.84
      - 0.86
-     - 0.90
-     - 0.94
 
 Over 30 mismatch samples at tt the residual after trim is at most
-1.45 C. Untrimmed, the samples lie 1.7 to 28.6 C from the typical
-transfer line, so every part must be trimmed.
+1.96 C. Untrimmed, the samples lie 2.5 to 31.0 C from the typical
+transfer line, so every part must be trimmed. The samples are timed at
+-40, 25, 105 and 125 C, without the corner runs' 65 C point.
 
 The residual at ss_cold misses the specification: the code at -40 C lies
-3.09 C under the trim line there, while at tt and ff_hot it lies 0.09 and
-1.38 C over it, because the part of the rings' delay that does not scale
+3.09 C under the trim line there, while at tt and ff_hot it lies 0.08 and
+1.41 C over it, because the part of the rings' delay that does not scale
 with their current bends the code differently at each corner where the two
 ring currents part (at -40 C the PTAT ring runs about 18 % below the sum
-ring's current). The code moves by 0.86 to 0.94 C over the supply at the
+ring's current). The code moves by 0.84 to 0.87 C over the supply at the
 three corners, within the 1.5 C limit, because both rings run at one
 current near 20 C and the core holds I_P/(I_P + I_V) within 0.11 to
 0.14 % over the supply.
@@ -206,11 +206,10 @@ One count at W = 12 is 1/12.2 C, about 0.08 C. The rings' period
 jitter adds to this. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the jitter is an *estimate* from a .noise
 analysis of the core and each ring's bias chain, weighted by the window's
-averaging and integrated from 1 Hz (``make noise``). It was last run on
-2026-12-20 on the circuit with the PTAT ring on a 1:1 copy of I_P, where it
-gave 0.98 / 0.91 / 1.08 codes rms at tt / ss_cold / ff_hot on that circuit's
-12-bit scale (about 0.16 C rms), nearly all of it flicker noise of the
-mirror and bias devices. It has not been run again on the present copy. The
+averaging and integrated from 1 Hz (``make noise``, run on commit 858b68d
+on 2026-12-21, schematic with the drawn core extracted). At W = 12 it
+gives 1.95 / 1.77 / 2.23 codes rms at tt (27 C), ss_cold (-40 C) and
+ff_hot (125 C), or 0.16 / 0.15 / 0.17 C rms at each corner's slope. The
 rings' ten starving devices are left out of it, which the deck's comment
 estimates at a tenth of the bias chain's variance. Shorter windows lose
 resolution in proportion to 2^W.
@@ -238,7 +237,7 @@ that of the analog side at 1.8 V. The sequencer's own energy is not included.
      - 1.25
    * - 6
      - 28.7
-     - 1.52
+     - 1.53
    * - 7
      - 42.6
      - 2.08
@@ -247,16 +246,16 @@ that of the analog side at 1.8 V. The sequencer's own energy is not included.
      - 3.19
    * - 9
      - 125.9
-     - 5.40
+     - 5.42
    * - 10
-     - 236.8
-     - 9.84
+     - 236.9
+     - 9.87
    * - 11
-     - 458.8
-     - 18.71
+     - 458.9
+     - 18.77
    * - 12
-     - 902.8
-     - 36.45
+     - 902.9
+     - 36.57
 
 Currents
 --------
@@ -269,16 +268,16 @@ Currents
      - Value
      - Limit
    * - Temperature phase (core, both rings, comparator), tt
-     - 22.2 uA
+     - 22.3 uA
      -
    * - Process phase (core, process ring), tt
-     - 46.4 uA
+     - 46.3 uA
      - 100 uA
    * - Asleep, ff, 1.98 V, 125 C
      - 0.012 uA
      - 1 uA
 
-A conversion at W = 12 takes about 903 us and 36.5 nJ from the analog
+A conversion at W = 12 takes about 903 us and 36.6 nJ from the analog
 side, so a part read once a second at W = 12 draws on average about
 20 nA from the analog side, plus its sleep current.
 
@@ -292,9 +291,9 @@ and converts a reading D by
 
     T = T1 + (T2 - T1) (D - D1) / (D2 - D1)
 
-For example, a typical part (tt, 1.8 V) gives D1 = 4197 and D2 = 5171 in
-the trim run, so its slope is 12.17 codes per C. A later reading of
-D = 4685 then means T = 25 + 80 (4685 - 4197) / (5171 - 4197) = 65.1 C,
+For example, a typical part (tt, 1.8 V) gives D1 = 4197 and D2 = 5172 in
+the trim run, so its slope is 12.19 codes per C. A later reading of
+D = 4684 then means T = 25 + 80 (4684 - 4197) / (5172 - 4197) = 65.0 C,
 where the trim run's own point was 65 C. Averaging four conversions at each
 trim temperature lowers the noise of the stored codes. Trim at the supply
 that the part will run at, because the code moves with the supply (see
@@ -320,7 +319,7 @@ Real-number model
 A real-number SystemVerilog model (model/ducat_model.sv) follows the core's
 equations and the rings' frequency against current and supply, with its
 parameters taken from block runs at the same corner. At window 12 and 27 C
-its code agrees with the transistors within 0.055 / 0.057 / 0.113 C at tt /
+its code agrees with the transistors within 0.050 / 0.042 / 0.053 C at tt /
 ss_cold / ff_hot (limit 1 C, model bench in the same run). The
 sequencer's self-checking testbench runs on it with the slowest and fastest
 ring frequencies of the corners, and passes every check (logic bench).

@@ -98,13 +98,13 @@ and says where that row is still unmet.
      - The trim and supply benches take each code as 4096 times the ratio of
        interpolated mean periods of settled rings, and add the worst-case
        counting error of 3.6 counts. The plan asked for about 32 periods of
-       each ring. The benches use 4 sum-ring and 2 PTAT-ring periods, because
-       ring periods need reltol 1e-4 and 32 periods there made one trim run
-       take about 25 minutes.
+       each ring. The benches time four periods of each ring, more where the
+       halves of a record disagree (R18), because ring periods need reltol
+       1e-4 and 32 periods there made one trim run take about 25 minutes.
      - residual, residual_mismatch and supply_shift, model_agreement (the
        model counts the full window at W = 12 against the transistors' code),
-       and the CI time that .ci/run prints (44 to 48 minutes on 8 cores,
-       against the 30-minute aim)
+       and the CI time that .ci/run prints (24 minutes on 8 cores in the
+       whole run of 858b68d)
    * - R10
      - Supply bench at every corner, 27 C. The code moves 6.9 to 7.5 C
        against 1.5 C, and with ideal currents the ring ratio error
@@ -218,13 +218,17 @@ and says where that row is still unmet.
        timed, and resumed for eight, then sixteen periods while the halves
        of either ring differ by more than 0.05 %. Past that the bench ends
        with an error. The benches run at reltol 1e-4, because at 3e-4 the
-       step placement alone moved single periods by up to 0.07 %. The
-       whole runs of 6908f65 and bb1aac0 took 32 and 34 minutes on 8 cores
-       and 219 and 207 run-minutes, so the 140-run-minute budget is still
-       open (pending).
+       step placement alone moved single periods by up to 0.07 %. Settling
+       from 0.5 us keeps nearly every record at four periods. The budget is
+       met by the benches' structure: kit buffers load the rig's outputs as
+       in the macro netlist, mismatch samples leave out 65 C, the supply
+       bench times the ends and middle of its range, the macro bench stops
+       1 us after ready, and the wake bench's clock stops during its long
+       sleep. The whole run of 858b68d took 24 minutes on 8 cores and 129.5
+       run-minutes.
      - the benches themselves, the convergence run and the nine-point
-       comparison in the design failure notes, the wall time and
-       run-minutes that .ci/run prints, and the pending list (CI time)
+       comparison in the design failure notes, and the wall time and
+       run-minutes that .ci/run prints
    * - R19
      - ss, 1.62 V, -40 C operating point of the drawn core: the replica's
        upper device MN3B sits 1.4 VT into triode, and MP1B, MNA and MP2B

@@ -653,7 +653,11 @@ Convergence of the five-point bench
    for each ring) the codes move by at most 0.028 % at tt (-40 C) and
    0.029 % at ss_cold (-40 C), and the residual from 0.420 to 0.510 C at
    tt and from 3.402 to 3.375 C at ss_cold. The refined runs' halves
-   differ by at most 0.009 %.
+   differ by at most 0.009 %. With settling from 0.5 us and kit buffers as
+   the rig's loads (``make convergence`` on commit 858b68d, on 2026-12-21)
+   the codes move by at most 0.017 % at tt (65 C) and at ss_cold (-40 C),
+   the residual from 0.519 to 0.488 C at tt and from 3.404 to 3.385 C at
+   ss_cold, and the refined runs' halves differ by at most 0.008 %.
 
 Five temperature points against nine
    The trim bench at nine temperatures (``make trim-nine``, R2 of 29 units,
@@ -666,7 +670,9 @@ Five temperature points against nine
    0.531 C at tt (set at 125 C) and 3.472 C at ss_cold (set at -40 C). With
    a header for each ring (``make trim-nine`` on commit 8e0d6db, on
    2026-12-21) they do so once more, 0.421 C at tt and 3.414 C at
-   ss_cold.
+   ss_cold, and with settling from 0.5 us (``make trim-nine`` on commit
+   858b68d, every record at four periods) again, 0.500 C at tt and
+   3.407 C at ss_cold.
 
 
 The pull toward lock at the crossing came from the simulator
@@ -772,3 +778,58 @@ Residual at ss_cold on the 1.86-unit copy
    current (R2 of 29, 33 and 34 units with two units of the copy, then
    1.86 units). A stage whose fixed delay is a smaller share of its period
    at ss, 1.62 V, -40 C is what is left to try.
+
+Static loads and parked clock edges in the rigs
+   The trim rig loaded each of the four outputs with a kit flip-flop, two
+   of which never toggled in a trim run. Scratch runs of the tt trim deck at
+   -40 and 125 C (2026-12-21, one thread each) took 61 s with them, 49 s
+   without the two idle ones and 40 s with none, because every device is
+   evaluated at every time step whether it moves or not. Kit buffers in
+   their place, as in the macro netlist, took 41 s against 55 s and moved
+   no ring period by more than 0.005 %, since the isolation cells sit
+   outside the rings. The sleep and process-ring enables, which hold still
+   in the trim, supply and model runs, now come through 1 kohm instead of
+   kit buffers. The wake bench gated its 8 MHz clock during the 100 us
+   sleep, but the pulse source still placed time steps at each of its
+   edges: 22300 of the run's 32375 steps fell in that sleep, and a run took
+   88 s at tt, -40 C. Two pulse trains in series, the first ending after a
+   set count, brought a wake run at tt to 0.4 minutes, with the same wake
+   times within 20 ns (the restarted clock has a new phase).
+
+Records doubled after too short a settling
+   A ring's first periods after a stopped start run short while its bias
+   settles. In scratch runs at tt (2026-12-21) the second period after the
+   start was 0.034 % short at -40 C and 0.073 % at 25 C, and at 105 C the
+   third was still 0.038 % short. With 0.3 us of settling at -40 C and
+   0.38 us at 25 C a record began on those periods, its halves differed by
+   0.04 to 0.05 %, and about a third of the points went to eight periods.
+   Settling is now 0.5 us up to 0 C and rises to 0.7 us at 125 C. In
+   signoff sim runs of the trim bench at the three corners with three
+   mismatch samples each (commit 858b68d) 50 of the 51 records ended at
+   four periods (one took eight, at 25 C in an ss_cold sample), the halves
+   differed by at most 0.043 %, and a sample's run took 1.6 to 2.1 minutes
+   with six at once.
+
+CI budget met by the benches' structure
+   With four periods a point the trim and supply records were already as
+   short as the 0.05 % bound allows, so the budget had to come from what
+   the benches simulate and where. Besides the two entries above, the
+   mismatch samples leave out 65 C (in the whole run of c3854f4 every one
+   of the 30 samples had its largest residual at -40 or 125 C, and at most
+   0.17 C at 65 C), the supply bench times 1.62, 1.8 and 1.98 V at 27 C
+   instead of five supplies (the code rose steadily with the supply at all
+   three corners in that run), the macro bench stops 1 us after ready
+   instead of at 60 us, the active bench takes its two means over 3 and
+   2 us instead of 12 and 7 us, and the model bench's transistor code
+   times four periods of each ring from a 300 ns period guess instead of
+   a 650 ns one. The clean-clone run of commit 858b68d (2026-12-21,
+   8 cores) took 24 minutes (1459 s) and 129.5 run-minutes: 70.9 in the
+   33 trim runs, 19.4 macro, 14.4 model (three of them the planted fault's),
+   13.1 supply, 4.0 flow, 3.0 wake and 4.7 for the rest. Every row kept
+   its status. Removing the rig's input buffers changed the order of the
+   devices, so the fixed seeds now draw another set of 30 dies:
+   residual_mismatch reads 0.49 to 1.96 C (0.37 to 1.45 C before), 0.54 C
+   within its limit. The typical residual moved from 0.42 to 0.52 C, as
+   the codes at -40 and 105 C moved by 0.021 and 0.014 % with the new
+   settling, inside the 0.03 % that the convergence run showed for the
+   benches' own error.

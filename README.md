@@ -50,13 +50,11 @@ to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-bb1aac0 on 2026-12-21 (8 cores). It took 34 minutes (2040 s) and 206.6
-run-minutes by the start and end times of its run folders, 122.0 of them
-in the 33 trim runs, against an aim of 30 minutes and a budget of 140
+858b68d on 2026-12-21 (8 cores). It took 24 minutes (1459 s) and 129.5
+run-minutes by the start and end times of its run folders, 70.9 of them
+in the 33 trim runs, within the aim of 30 minutes and the budget of 140
 run-minutes. It ended SIGNOFF OPEN: the one row it misses, residual at
-ss_cold, is on the pending list. The run of the commit before it,
-6908f65, gave the same figure for every row (32 minutes, 219.1
-run-minutes). The transistor rows are on the
+ss_cold, is on the pending list. The transistor rows are on the
 schematics with the drawn core extracted (capacitance only),
 model_agreement compares the real-number model with those transistors,
 and the logic and flow rows come from Icarus and the OpenROAD flow. The
@@ -65,21 +63,21 @@ LVS, core_startup and the layout fault).
 
 | Row | Limit | Measured (tt / ss_cold / ff_hot) | Worst at | Status | From |
 |---|---|---|---|---|---|
-| residual | at most 2.5 C | 0.42 / 3.40 / 1.66 C | ss_cold, -40 C | missed at ss_cold, pending | schematic, core extracted |
-| residual_mismatch (30 samples) | at most 2.5 C | 0.37 to 1.45 C | tt, sample 26 | met | schematic, core extracted |
-| untrimmed_spread (stretch) | reported | 1.7 to 28.6 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
+| residual | at most 2.5 C | 0.52 / 3.40 / 1.69 C | ss_cold, -40 C | missed at ss_cold, pending | schematic, core extracted |
+| residual_mismatch (30 samples) | at most 2.5 C | 0.49 to 1.96 C | tt, sample 17 | met | schematic, core extracted |
+| untrimmed_spread (stretch) | reported | 2.5 to 31.0 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
 | residual_stretch (stretch) | at most 1.5 C | as residual | ss_cold, -40 C | missed at ss_cold and ff_hot | schematic, core extracted |
-| supply_shift | at most 1.5 C | 0.86 / 0.90 / 0.94 C | ff_hot, 27 C | met | schematic, core extracted |
-| wake | at most 4 us | 1.19 / 2.98 / 0.74 us at -40 C, 0.76 / 1.19 / 0.54 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
+| supply_shift | at most 1.5 C | 0.87 / 0.84 / 0.86 C | tt, 27 C | met | schematic, core extracted |
+| wake | at most 4 us | 1.19 / 2.96 / 0.74 us at -40 C, 0.76 / 1.19 / 0.54 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
 | wake_stretch (stretch) | at most 2 us | as wake | ss_cold, -40 C | missed at ss_cold, -40 C | schematic, core extracted |
 | startup | at most 4 us | 1.27 / 2.95 / 1.02 us at -40 C, 1.30 / 1.57 / 1.51 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
 | core_startup (drawn core alone) | at most 4 us | 3.60 us worst | ss_cold, 125 C | met | extracted |
 | sleep_current | at most 1 uA | 0.012 uA (ff_hot only) | ff_hot | met | schematic, core extracted |
-| active_current | at most 100 uA | 46.4 uA (tt only; 22.2 uA in the temperature phase) | tt | met | schematic, core extracted |
+| active_current | at most 100 uA | 46.3 uA (tt only; 22.3 uA in the temperature phase) | tt | met | schematic, core extracted |
 | process_order | at least 10 % | 20.1 % (tt only; pcode 214 / 268 / 322 for the ss / tt / ff sections) | tt | met | schematic |
 | process_ring_freq | at most 100 MHz | 34.4 / 19.8 / 53.8 MHz at 125 C | ff_hot, 125 C | met | schematic |
 | function_tt, function | done = 1 | 1 / 1 / 1 (tcode 66 / 53 / 86, pcode 265 / 140 / 426, f_P/f_S 1.031 / 0.824 / 1.350) | | met | schematic, core extracted |
-| model_agreement (model against transistors) | at most 1 C | 0.055 / 0.057 / 0.113 C (model code 4221 / 4184 / 4257) | ff_hot, 27 C | met | model against schematic, core extracted |
+| model_agreement (model against transistors) | at most 1 C | 0.050 / 0.042 / 0.053 C (model code 4221 / 4184 / 4257) | ff_hot, 27 C | met | model against schematic, core extracted |
 | logic_bench (Icarus, on the model) | 0 failed checks | 0 | | met | model and RTL (Icarus) |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | met | RTL (Icarus) |
 | flow_setup_slack | at least 0 ns | 3.58 ns (ss, 100 C, 1.60 V, 5 % derate) | slow | met | routed netlist |
@@ -87,7 +85,7 @@ LVS, core_startup and the layout fault).
 | flow_violations | 0 | 0 (routing DRC and antenna) | | met | routed layout |
 
 In the same run all three planted faults were caught: the sum ring wired to
-the PTAT copy moved model_agreement to 7.6 to 12.3 C, the bias-ready
+the PTAT copy moved model_agreement to 7.7 to 12.4 C, the bias-ready
 time-out counted on the sum ring gave 2 failed checks of the logic bench,
 and the start-up that never turns on left three of the six startup runs
 without a settling time.
@@ -96,21 +94,24 @@ The supply bench also prints the core's own figures: I_P/(I_P + I_V) moves
 0.12 / 0.14 / 0.11 % over 1.62 to 1.98 V and I_P alone 0.38 / 0.44 /
 0.35 %. The residual is missed at ss_cold, because the rings bend the code
 at -40 C by different amounts at the three corners (3.09 C under the trim
-line at ss_cold, 0.09 and 1.38 C over it at tt and ff_hot), and R2 moves
+line at ss_cold, 0.08 and 1.41 C over it at tt and ff_hot), and R2 moves
 every corner alike (see the design failure notes).
 
 The trim and supply benches take each code from the mean ring periods
 rather than counting a full window, and the residual rows add 3.6 counts
 of counting error. Each point's run at reltol 1e-4 and trtol 1 is stopped
-once four periods of each ring are timed after settling (0.3 us below 0 C,
+once four periods of each ring are timed after settling (0.5 us up to 0 C,
 rising to 0.7 us at 125 C), and resumed for eight, then sixteen periods
 while the two halves of either ring's record differ by more than 0.05 %;
-past that the bench ends with an error. In this run no record needed more
-than eight periods, and the halves differed by at most 0.050 %. The
-convergence run (tolerance and step halved, settling and period counts
-doubled) moves the codes by at most 0.029 %, and the locking run finds no
-pull of one ring on the other beyond 0.003 % at their crossing (design
-failure notes). The full window is counted by the model, which agrees with
+past that the bench ends with an error. In this run 148 of the 150
+records of the trim and supply runs ended at four periods and two at
+eight, and the halves differed by at most 0.046 %. The corner runs time
+-40, 25, 65, 105 and 125 C, the mismatch samples leave out 65 C, and the
+supply bench times 1.62, 1.8 and 1.98 V at 27 C (design failure notes).
+The convergence run (`make convergence` on 858b68d: tolerance and step
+halved, settling and period counts doubled) moves the codes by at most
+0.017 %, and the locking run (`make lock` on 8ce37e5) finds no pull of one
+ring on the other beyond 0.003 % at their crossing (design failure notes). The full window is counted by the model, which agrees with
 these codes within model_agreement.
 
 What is not met, and why, is in the pending list that CI prints and in the
