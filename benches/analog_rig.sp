@@ -1,4 +1,4 @@
-* ducat_analog between its drivers and its counter loads
+* ducat_analog between its drivers and the sequencer's input buffers
 * The including deck sets asleep (1 to start asleep, 0 to start awake at the
 * operating point) and the phase times t_wake, t_sleep, t_tring_on,
 * t_tring_off, t_pring_on and t_pring_off (a time past the run keeps a level).

@@ -19,8 +19,9 @@ at two temperatures. The process code is the count of a plain
 inverter ring over 64 periods of the 8 MHz clock.
 
 Unless said otherwise, every figure below comes from the whole sign-off run
-of commit 858b68d (``.ci/run`` on a clean clone, 2026-12-21), on the
-schematics with the drawn core extracted (capacitance only). Figures marked
+of commit 71ce636 (``.ci/run`` on a clean clone, 2026-12-21), on the
+schematics with the drawn core extracted (capacitance only). The curves
+come from the run of 858b68d, which gave the same figures. Figures marked
 *model* come from the real-number model at the same corners, and figures
 marked *estimate* from a .noise analysis, as said where they appear. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
 and C) and ff_hot (ff, 1.98 V, 125 C, low R and C).
@@ -182,7 +183,7 @@ transistors, not a counted window. The residual row adds a counting error of
      - 0.86
 
 Over 30 mismatch samples at tt the residual after trim is at most
-1.96 C. Untrimmed, the samples lie 2.5 to 31.0 C from the typical
+1.96 C. Untrimmed, the samples lie 2.4 to 30.9 C from the typical
 transfer line, so every part must be trimmed. The samples are timed at
 -40, 25, 105 and 125 C, without the corner runs' 65 C point.
 

@@ -224,8 +224,8 @@ and says where that row is still unmet.
        in the macro netlist, mismatch samples leave out 65 C, the supply
        bench times the ends and middle of its range, the macro bench stops
        1 us after ready, and the wake bench's clock stops during its long
-       sleep. The whole run of 858b68d took 24 minutes on 8 cores and 129.5
-       run-minutes.
+       sleep. The whole runs of 858b68d and 71ce636 took 24 and 23 minutes
+       on 8 cores and 129.5 and 126.7 run-minutes.
      - the benches themselves, the convergence run and the nine-point
        comparison in the design failure notes, and the wall time and
        run-minutes that .ci/run prints

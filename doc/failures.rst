@@ -825,8 +825,9 @@ CI budget met by the benches' structure
    a 650 ns one. The clean-clone run of commit 858b68d (2026-12-21,
    8 cores) took 24 minutes (1459 s) and 129.5 run-minutes: 70.9 in the
    33 trim runs, 19.4 macro, 14.4 model (three of them the planted fault's),
-   13.1 supply, 4.0 flow, 3.0 wake and 4.7 for the rest. Every row kept
-   its status. Removing the rig's input buffers changed the order of the
+   13.1 supply, 4.0 flow, 3.0 wake and 4.7 for the rest, and the run of
+   the next commit, 71ce636, took 23 minutes (1405 s) and 126.7
+   run-minutes. Every row kept its status. Removing the rig's input buffers changed the order of the
    devices, so the fixed seeds now draw another set of 30 dies:
    residual_mismatch reads 0.49 to 1.96 C (0.37 to 1.45 C before), 0.54 C
    within its limit. The typical residual moved from 0.42 to 0.52 C, as

@@ -50,11 +50,14 @@ to sleep at once, without clk.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit
-858b68d on 2026-12-21 (8 cores). It took 24 minutes (1459 s) and 129.5
-run-minutes by the start and end times of its run folders, 70.9 of them
+71ce636 on 2026-12-21 (8 cores). It took 23 minutes (1405 s) and 126.7
+run-minutes by the start and end times of its run folders, 69.9 of them
 in the 33 trim runs, within the aim of 30 minutes and the budget of 140
 run-minutes. It ended SIGNOFF OPEN: the one row it misses, residual at
-ss_cold, is on the pending list. The transistor rows are on the
+ss_cold, is on the pending list. The run of the commit before it,
+858b68d, gave the same figure for every row but the untrimmed spread,
+which the typical transfer line written again from that run moved by
+under 0.1 C (24 minutes, 129.5 run-minutes). The transistor rows are on the
 schematics with the drawn core extracted (capacitance only),
 model_agreement compares the real-number model with those transistors,
 and the logic and flow rows come from Icarus and the OpenROAD flow. The
@@ -65,7 +68,7 @@ LVS, core_startup and the layout fault).
 |---|---|---|---|---|---|
 | residual | at most 2.5 C | 0.52 / 3.40 / 1.69 C | ss_cold, -40 C | missed at ss_cold, pending | schematic, core extracted |
 | residual_mismatch (30 samples) | at most 2.5 C | 0.49 to 1.96 C | tt, sample 17 | met | schematic, core extracted |
-| untrimmed_spread (stretch) | reported | 2.5 to 31.0 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
+| untrimmed_spread (stretch) | reported | 2.4 to 30.9 C against the typical line | tt, 30 samples | reported | schematic, core extracted |
 | residual_stretch (stretch) | at most 1.5 C | as residual | ss_cold, -40 C | missed at ss_cold and ff_hot | schematic, core extracted |
 | supply_shift | at most 1.5 C | 0.87 / 0.84 / 0.86 C | tt, 27 C | met | schematic, core extracted |
 | wake | at most 4 us | 1.19 / 2.96 / 0.74 us at -40 C, 0.76 / 1.19 / 0.54 us at 125 C | ss_cold, -40 C | met | schematic, core extracted |
