@@ -38,6 +38,7 @@ if points ne 5 and points ne 9
   echo "Error: points must be 5 or 9, not $&points"
   quit 1
 end
+print mismatch
 let point_supplies = 0 * point_temps
 
 * settings, refined together for the convergence run

@@ -6,7 +6,7 @@ set folder $env(SIGNOFF_DIR)
 set found [figures::read [file join $folder run.log]]
 set records [figures::records $found {temp_c sum_ns ptat_ns drift_pct}]
 set points [trim::points $records 12]
-trim::check_temperatures $points
+trim::check_temperatures $points [expr {[figures::single $found mismatch] != 0}]
 puts "worst_drift_pct = [trim::drift $records]"
 
 # per-die fit at 25 and 105 C

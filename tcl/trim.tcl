@@ -38,18 +38,20 @@ proc trim::points {records bits} {
     return $points
 }
 
-# A run must hold one of the bench's temperature lists, in order
-proc trim::check_temperatures {points} {
+# A run must hold one of the bench's temperature lists, in order: the
+# sample list for a mismatch sample, the five or nine otherwise
+proc trim::check_temperatures {points {mismatch 0}} {
     variable five
     variable sample
     variable nine
+    set lists [expr {$mismatch ? [list $sample] : [list $five $nine]}]
     set temperatures [lmap point $points {expr {double([lindex $point 0])}}]
-    foreach list [list $five $sample $nine] {
+    foreach list $lists {
         if {$temperatures == [lmap t $list {expr {double($t)}}]} {
             return [llength $list]
         }
     }
-    error "the run holds the temperatures {$temperatures}, not {$five}, {$sample} or {$nine}"
+    error "the run holds the temperatures {$temperatures}, not [join [lmap list $lists {string cat \{$list\}}] { or }]"
 }
 
 # The points at the given temperatures

@@ -145,8 +145,16 @@ test trim-list-4 {the old nine-point list with 27 C is refused} -body {
 } -returnCodes error -match glob -result {the run holds the temperatures*}
 
 test trim-list-5 {a mismatch sample's four-point list is accepted} -body {
-    trim::check_temperatures [line_points {-40 25 105 125}]
+    trim::check_temperatures [line_points {-40 25 105 125}] 1
 } -result 4
+
+test trim-list-7 {a corner run with the sample list is refused} -body {
+    trim::check_temperatures [line_points {-40 25 105 125}]
+} -returnCodes error -match glob -result {the run holds the temperatures*}
+
+test trim-list-8 {a mismatch sample with the five-point list is refused} -body {
+    trim::check_temperatures [line_points {-40 25 65 105 125}] 1
+} -returnCodes error -match glob -result {the run holds the temperatures*}
 
 test trim-list-6 {four points without the cold end are refused} -body {
     trim::check_temperatures [line_points {25 65 105 125}]
