@@ -85,11 +85,14 @@ ss, low            1.0232     0.25         0.91         0.15         0.049
 ff, high           1.0376     0.24         0.82         0.10         0.048
 ================== ========== ============ ============ ============ ==========
 
-Every block works at every crossing, and no row of the specification is
-missed there, so no crossed corner is kept as a row of its own. The slowest
-start-up is sf at 1.62 V and -40 C (3.43 us against 4 us), the least margin
-of any block here. The largest supply shift is 1.03 C, at sf with nominal
-R and C, against 0.86 C at tt (signoff sim run of the same commit).
+Every block works at every crossing, and no row run here is missed, so no
+crossed corner is kept as a row of its own. The residual row is not among
+these benches, and it fails at sf, 1.62 V. There the code at -40 C falls well
+under the trim line, because the core's PMOS mirror leaves saturation
+(core_headroom in the pending list). The slowest start-up is sf at 1.62 V
+and -40 C (3.43 us against 4 us), the least margin of any block here. The
+largest supply shift is 1.03 C, at sf with nominal R and C, against 0.86 C
+at tt (signoff sim run of the same commit).
 
 The single ring's ratio error e = f(1 uA)/f(2 uA)/0.5 - 1 spans -2.8 to
 +3.7 % over the crossings. It is not a row: both temperature rings run at

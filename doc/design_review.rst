@@ -238,3 +238,9 @@ and says where that row is still unmet.
        5.7 us, over the 4 us limit.
      - supply_shift at ss_cold, core_startup, and the pending list
        (core_headroom)
+   * - C1
+     - Trim bench at sf, 1.62 V, -40 C. The residual fails, yet the crossed
+       corners notes said no row fails.
+     - moderate
+     - The notes now state the failure and its cause.
+     - Crossed corners, Results, and the pending list (core_headroom)
