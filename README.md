@@ -57,7 +57,10 @@ run-minutes. It ended SIGNOFF OPEN: the one row it misses, residual at
 ss_cold, is on the pending list. The run of the commit before it,
 858b68d, gave the same figure for every row but the untrimmed spread,
 which the typical transfer line written again from that run moved by
-under 0.1 C (24 minutes, 129.5 run-minutes). The transistor rows are on the
+under 0.1 C (24 minutes, 129.5 run-minutes). The clean-clone run of
+a0383f1, which changed documents only, gave the same figure for every row
+but took 49 minutes (2955 s) and 284.1 run-minutes on a slower host, so the
+CI budget stands in the pending list (ci_time). The transistor rows are on the
 schematics with the drawn core extracted (capacitance only),
 model_agreement compares the real-number model with those transistors,
 and the logic and flow rows come from Icarus and the OpenROAD flow. The
